@@ -1,0 +1,27 @@
+DRATO line sensitivity, low range, 1.62 V then 1.98 V in one run
+
+.include ../cells/drato_top.spice
+.include drive.inc
+
+* supply: ramp to 1.62 V, then a 100 us step to 1.98 V once the first window is measured
+.param vlow=1.62 vhigh=1.98 tstep=5.5m tstop=9.4m
+vdd vdd 0 pwl(0 0 100u {vlow} {tstep} {vlow} {tstep+100u} {vhigh})
+vload vddl 0 pwl(0 0 100u {vlow} {tstep} {vlow} {tstep+100u} {vhigh})
+
+xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=10 ft=25
+xrange vdd 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
+xdut vdd 0 range tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 clk drato_top
+xload clk vddl 0 drato_clk_load
+
+.save v(clk)
+.tran 0.2u {tstop} 0 0.2u
+
+* 40 periods at each supply, after 4 ms and after 2.5 ms of settling
+.meas tran tl1 when v(clk)=0.81 rise=1 td=4m
+.meas tran tl2 when v(clk)=0.81 rise=41 td=4m
+.meas tran th1 when v(clk)=0.99 rise=1 td=8m
+.meas tran th2 when v(clk)=0.99 rise=41 td=8m
+.meas tran f_162_khz param='40/(tl2-tl1)/1k'
+.meas tran f_198_khz param='40/(th2-th1)/1k'
+.meas tran line_ppm_v param='abs(f_198_khz-f_162_khz)/(0.5*(f_198_khz+f_162_khz))/(vhigh-vlow)*1e6'
+.end

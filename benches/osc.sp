@@ -1,0 +1,29 @@
+DRATO oscillator from a supply ramp, range switched up and back
+
+.include ../cells/drato_top.spice
+.include drive.inc
+
+* supply ramp length (the startup row sets it) and the range timeline
+.param tramp=100u
+.param tup=6m tdown=8.5m tstop=11m
+
+* supply of the IP, and of the load flip-flop apart
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vload vddl 0 pwl(0 0 {tramp} {vdd})
+
+xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=10 ft=25
+
+* RANGE low, high from tup, low again from tdown, through a kit inverter with 20 ns input edges
+vrange rangen 0 pwl(0 {vdd} {tup} {vdd} {tup+20n} 0 {tdown} 0 {tdown+20n} {vdd})
+xrange rangen 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
+
+xdut vdd 0 range tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 clk drato_top
+xload clk vddl 0 drato_clk_load
+
+.save v(clk) v(range)
+.tran 0.2u {tstop} 0 0.2u
+.control
+run
+wrdata osc.txt v(clk) v(range)
+.endc
+.end

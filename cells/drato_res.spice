@@ -1,0 +1,86 @@
+* DRATO resistor string: range tap and frequency trim
+
+* Unit lengths of res_xhigh_po_0p35: R = 7374.5 ohm/um * (l - 0.0592) + 220 ohm of heads
+* R_min (FT = 0) = 38.5 MOhm, LSB = 1.5% of R_min = 0.578 MOhm, default FT = 25 gives 52.9 MOhm.
+* Every segment is split 1:3 across the range tap, so the tap is at R/4 at every FT code.
+
+* Trim switch: NMOS, gate high shorts the segment; sources sit at least 0.2 V above VSS in the low range,
+* so an off switch is held at VGS < -0.2 V and leaks far below 0.1% of the branch current
+.subckt drato_res_switch a b gate vss
+xm a gate b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends drato_res_switch
+
+* Gate inverter of one FT bit: long channels for low leakage, static otherwise
+.subckt drato_res_inv in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends drato_res_inv
+
+.subckt drato_res VDD VSS VRES RANGE FT5 FT4 FT3 FT2 FT1 FT0
+* gate drive: a high FT bit opens its switches and puts its segment in the string
+xi5 FT5 g5 VDD VSS drato_res_inv
+xi4 FT4 g4 VDD VSS drato_res_inv
+xi3 FT3 g3 VDD VSS drato_res_inv
+xi2 FT2 g2 VDD VSS drato_res_inv
+xi1 FT1 g1 VDD VSS drato_res_inv
+xi0 FT0 g0 VDD VSS drato_res_inv
+
+* upper quarters of the FT segments: 32, 16, 8, 4, 2, 1 LSB / 4
+xu5 VRES u4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=627.05
+xsu5 VRES u4 g5 VSS drato_res_switch
+xu4 u4 u3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=313.54
+xsu4 u4 u3 g4 VSS drato_res_switch
+xu3 u3 u2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=156.79
+xsu3 u3 u2 g3 VSS drato_res_switch
+xu2 u2 u1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=78.41
+xsu2 u2 u1 g2 VSS drato_res_switch
+xu1 u1 u0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=39.22
+xsu1 u1 u0 g1 VSS drato_res_switch
+xu0 u0 uf VSS sky130_fd_pr__res_xhigh_po_0p35 l=19.62
+xsu0 u0 uf g0 VSS drato_res_switch
+
+* fixed upper quarter, R_min / 4
+* 5.2 um shorter than the others: takes back the 38 kOhm of the range switch
+xuf uf tap VSS sky130_fd_pr__res_xhigh_po_0p35 l=1300.0
+
+* lower three quarters of the FT segments, three units each
+xl5a tap l5a VSS sky130_fd_pr__res_xhigh_po_0p35 l=627.05
+xl5b l5a l5b VSS sky130_fd_pr__res_xhigh_po_0p35 l=627.05
+xl5c l5b l4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=627.05
+xsl5 tap l4 g5 VSS drato_res_switch
+xl4a l4 l4a VSS sky130_fd_pr__res_xhigh_po_0p35 l=313.54
+xl4b l4a l4b VSS sky130_fd_pr__res_xhigh_po_0p35 l=313.54
+xl4c l4b l3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=313.54
+xsl4 l4 l3 g4 VSS drato_res_switch
+xl3a l3 l3a VSS sky130_fd_pr__res_xhigh_po_0p35 l=156.79
+xl3b l3a l3b VSS sky130_fd_pr__res_xhigh_po_0p35 l=156.79
+xl3c l3b l2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=156.79
+xsl3 l3 l2 g3 VSS drato_res_switch
+xl2a l2 l2a VSS sky130_fd_pr__res_xhigh_po_0p35 l=78.41
+xl2b l2a l2b VSS sky130_fd_pr__res_xhigh_po_0p35 l=78.41
+xl2c l2b l1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=78.41
+xsl2 l2 l1 g2 VSS drato_res_switch
+xl1a l1 l1a VSS sky130_fd_pr__res_xhigh_po_0p35 l=39.22
+xl1b l1a l1b VSS sky130_fd_pr__res_xhigh_po_0p35 l=39.22
+xl1c l1b l0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=39.22
+xsl1 l1 l0 g1 VSS drato_res_switch
+xl0a l0 l0a VSS sky130_fd_pr__res_xhigh_po_0p35 l=19.62
+xl0b l0a l0b VSS sky130_fd_pr__res_xhigh_po_0p35 l=19.62
+xl0c l0b lf VSS sky130_fd_pr__res_xhigh_po_0p35 l=19.62
+xsl0 l0 lf g0 VSS drato_res_switch
+
+* fixed lower three quarters, 3 x R_min / 4
+xlfa lf lfa VSS sky130_fd_pr__res_xhigh_po_0p35 l=1305.2
+xlfb lfa lfb VSS sky130_fd_pr__res_xhigh_po_0p35 l=1305.2
+xlfc lfb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=1305.2
+
+* range switch: RANGE high grounds the tap (128 kHz). Two long devices in series: off in the low range with
+* 0.3 V across, the stack keeps its leakage below 0.1% of the branch current at ff, 70 C; on, their 20 kOhm
+* is 0.15% of R/4
+xr1 tap RANGE rmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr2 rmid RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimates
+cw1 VRES VSS 5f
+cw2 tap VSS 5f
+.ends drato_res

@@ -1,0 +1,101 @@
+"""TC code search on fake oscillators with a known best code."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from search import SearchError, search_tc  # noqa: E402
+from waves import box_drift_ppm  # noqa: E402
+
+
+class Fake:
+    """F = 32 kHz (1 + slope (code - best) (T - 35) ppm + curvature (T - 35)^2 ppm); counts its calls."""
+
+    def __init__(self, best, slope=3.0, curvature=-0.02, d=None):
+        self.best, self.slope, self.curvature, self.d = best, slope, curvature, d
+        self.calls = []
+
+    def __call__(self, code, temp):
+        assert isinstance(code, int) and 0 <= code <= 31
+        self.calls.append((code, temp))
+        x = temp - 35.0
+        if self.d is not None:      # a given D(code), split evenly between 0 and 70 C
+            return 32e3 + self.d(code) * (-x / 70.0)
+        return 32e3 * (1 + 1e-6 * (self.slope * (code - self.best) * x + self.curvature * x * x))
+
+    def D(self, code):
+        return self(code, 0.0) - self(code, 70.0)
+
+    def brute(self):
+        values = [abs(self.D(c)) for c in range(32)]
+        return int(np.argmin(values))
+
+
+@pytest.mark.parametrize("slope", [3.0, -3.0])
+@pytest.mark.parametrize("best", [12.3, 12.7, 0.2, 30.8, 20.5001])
+def test_finds_the_best_code_in_either_direction(best, slope):
+    fake = Fake(best, slope)
+    r = search_tc(fake)
+    assert r.railed is None
+    assert r.code == Fake(best, slope).brute() == round(best)
+    assert r.search_calls <= 14 and r.calls == r.search_calls + 3 == len(fake.calls) <= 17
+    assert len(set(fake.calls)) == len(fake.calls)
+    assert [(c, t) for c, t, _ in r.points] == fake.calls
+    temps = [t for t, _ in r.drift_points]
+    assert temps == [0.0, 17.5, 35.0, 52.5, 70.0]
+    exact = box_drift_ppm([(t, Fake(best, slope)(r.code, t)) for t in temps])
+    assert r.drift_ppm == pytest.approx(exact, rel=1e-12)
+    # The quadratic term alone: 0.02 ppm/C^2 over 35^2 and 70 C, about 0.35 ppm/C, plus the residual slope.
+    assert 0.3 < r.drift_ppm < 0.35 + 3 * 0.5 + 0.01
+
+
+@pytest.mark.parametrize("slope", [3.0, -3.0])
+@pytest.mark.parametrize("best, end", [(-0.6, 0), (-5, 0), (31.6, 31), (40, 31)])
+def test_railed_search_reports_its_end(best, end, slope):
+    fake = Fake(best, slope)
+    r = search_tc(fake)
+    assert r.railed == end and r.code == end
+    assert sorted(r.d) == [0, 15, 31] and r.search_calls == 6 and r.calls == 9
+
+
+def test_every_crossing_position_and_call_bound():
+    for slope in (2.0, -2.0):
+        for best in np.arange(-0.4, 31.5, 0.25):
+            fake = Fake(float(best), slope)
+            r = search_tc(fake)
+            assert r.code == Fake(float(best), slope).brute(), (best, slope)
+            assert r.calls <= 17 and len(set(fake.calls)) == len(fake.calls)
+
+
+def test_non_monotonic_fails():
+    # D rises with the code but code 15 is far out of line: bisection meets it on its first step.
+    fake = Fake(0, d=lambda c: -20.0 if c == 15 else c - 10.0)
+    with pytest.raises(SearchError, match="not monotonic") as info:
+        search_tc(fake)
+    assert len(info.value.points) >= 6
+    # A U-shaped D with both ends on one side looks railed until the middle code is measured.
+    with pytest.raises(SearchError, match="not monotonic"):
+        search_tc(Fake(0, d=lambda c: (c - 8) * (c - 24) / 10.0))
+
+
+def test_measure_errors_propagate_and_bad_values_fail():
+    def broken(code, temp):
+        raise RuntimeError("ngspice failed at code 31")
+
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        search_tc(broken)
+    for bad in (float("nan"), 0.0, -1.0, None):
+        with pytest.raises(SearchError, match="not a frequency"):
+            search_tc(lambda code, temp, bad=bad: bad)
+
+
+def test_exact_zero_and_ties():
+    # D(0) = 0 exactly: code 0, not railed.
+    r = search_tc(Fake(0, d=lambda c: float(c)))
+    assert r.code == 0 and r.railed is None
+    # Crossing halfway between 9 and 10: the lower code.
+    r = search_tc(Fake(0, d=lambda c: c - 9.5))
+    assert r.code == 9 and r.railed is None

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Drift bench: TC code search on F(0 C) - F(70 C), then box drift at five temperatures.
+
+Run by signoff as a command bench, once for each corner. Each point is one whole-circuit ngspice run
+in the low range from a 10 us supply ramp, with the resistor's body coefficient restored: the deck reads
+build/kit/xhigh_po_tc.spice ahead of $SIGNOFF_HEADER, since ngspice keeps a subcircuit's first definition.
+The frequency is the mean of 40 periods after 4 ms. Prints `name = number` lines; exits 1 on any failure.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from search import SearchError, search_tc  # noqa: E402
+
+KIT_TC = ROOT / "build" / "kit" / "xhigh_po_tc.spice"
+F_LINE = re.compile(r"^f_hz\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|measure.*failed", re.I | re.M)
+
+DECK = """* DRATO drift point: TC {code}, FT {ft}, {temp} C
+.include "{kit}"
+.include "{header}"
+.temp {temp}
+.include "{netlist}"
+.include "{root}/cells/drato_top.spice"
+.include "{root}/benches/drive.inc"
+vdd vdd 0 pwl(0 0 10u {{vdd}})
+vload vddl 0 pwl(0 0 10u {{vdd}})
+xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc={code} ft={ft}
+xrange vdd 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
+xdut vdd 0 range tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 clk drato_top
+xload clk vddl 0 drato_clk_load
+.save v(clk)
+.tran 0.2u 5.3m 0 0.2u
+.meas tran t1 when v(clk)=0.9 rise=1 td=4m
+.meas tran t2 when v(clk)=0.9 rise=41 td=4m
+.meas tran f_hz param='40/(t2-t1)'
+.end
+"""
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def frequency(log_text):
+    """The f_hz that the deck printed; RunError on an ngspice error, a failed measure or no value."""
+    if bad := ERROR.search(log_text):
+        raise RunError(f"ngspice: {bad.group(0).strip()}")
+    found = F_LINE.findall(log_text)
+    if len(found) != 1:
+        raise RunError(f"expected one f_hz line, found {len(found)}")
+    value = float(found[0])
+    if not value > 0:
+        raise RunError(f"f_hz = {value} is not a frequency")
+    return value
+
+
+def simulate(folder, code, temp, ft, env):
+    deck = DECK.format(code=code, ft=ft, temp=f"{temp:g}", kit=KIT_TC, header=env["SIGNOFF_HEADER"],
+                       netlist=env["SIGNOFF_NETLIST"], root=ROOT)
+    run = folder / f"tc{code:02d}_t{temp:g}"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (run / "run.log").write_text(text)
+    if done.returncode != 0:
+        raise RunError(f"ngspice exited with {done.returncode} at TC {code}, {temp:g} C; see {run}/run.log")
+    try:
+        return frequency(text)
+    except RunError as error:
+        raise RunError(f"{error} at TC {code}, {temp:g} C; see {run}/run.log") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--ft", type=int, default=25, help="FT code during the search (default 25)")
+    args = parser.parse_args(argv)
+    env = dict(os.environ)
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(name)]
+    if missing:
+        print(f"error: {', '.join(missing)} not set: signoff runs this bench", file=sys.stderr)
+        return 1
+    if not KIT_TC.exists():
+        print(f"error: {KIT_TC} is missing: run make kit first", file=sys.stderr)
+        return 1
+    folder = Path(env["SIGNOFF_DIR"])
+
+    def measure(code, temp):
+        value = simulate(folder, code, temp, args.ft, env)
+        print(f"point TC {code} at {temp:g} C: {value:.6f} Hz", flush=True)
+        return value
+
+    try:
+        result = search_tc(measure)
+    except (RunError, SearchError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if result.railed is not None:
+        print(f"error: the TC search railed at code {result.railed}", file=sys.stderr)
+        return 1
+    for temp, value in result.drift_points:
+        print(f"f_{temp:g}c_khz = {value / 1e3:.6f}".replace(".5c", "p5c"))
+    print(f"tc_code = {result.code}")
+    print(f"runs = {result.calls}")
+    print(f"drift_ppm_c = {result.drift_ppm:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""TC code search: the code whose F(0 C) - F(70 C) is nearest zero, then its box drift.
+
+measure(code, temp) -> frequency runs one simulation. D(code) = F(code, 0) - F(code, 70) is taken as
+monotonic in the code, of either sign of slope. The search measures D at both ends of the range; a sign
+change between them brackets the crossing, which bisection narrows to two neighbouring codes, and the
+one with the smaller |D| is the code. No sign change: the search is railed at the end with the smaller
+|D|, a middle code is measured as well to show that D is monotonic there, and the result says which end
+(the caller fails on it). Every D measured must be monotonic in the code, or SearchError is raised.
+
+Calls: 4 for the ends, 2 a bisection step (5 steps over 32 codes): at most 14 for the search, then
+3 for the box drift at 17.5, 35 and 52.5 C, reusing 0 and 70 C: 17 in all. No point is measured twice.
+An exception from measure propagates unchanged.
+"""
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import box_drift_ppm  # noqa: E402
+
+COLD, HOT = 0.0, 70.0
+DRIFT_TEMPS = (0.0, 17.5, 35.0, 52.5, 70.0)
+
+
+class SearchError(RuntimeError):
+    def __init__(self, message, points=()):
+        super().__init__(message)
+        self.points = list(points)
+
+
+@dataclass
+class Result:
+    code: int
+    railed: object                                  # None, or the end code (lo or hi) where it stopped
+    points: list = field(default_factory=list)      # (code, temp, F) in the order measured
+    calls: int = 0                                  # measure calls in all
+    search_calls: int = 0                           # of which for the search
+    d: dict = field(default_factory=dict)           # code -> F(code, COLD) - F(code, HOT)
+    drift_ppm: float = math.nan                     # box drift at the code, ppm/C
+    drift_points: list = field(default_factory=list)  # (temp, F) at the code
+
+
+def _sign(x):
+    return (x > 0) - (x < 0)
+
+
+def search_tc(measure, lo=0, hi=31, drift_temps=DRIFT_TEMPS):
+    """Search codes lo..hi; see the module's docstring. drift_temps=() skips the drift check."""
+    if hi - lo < 1:
+        raise ValueError("the code range needs two codes or more")
+    cache, points = {}, []
+
+    def f(code, temp):
+        key = (code, float(temp))
+        if key not in cache:
+            value = measure(code, temp)
+            try:
+                ok = math.isfinite(value) and value > 0
+            except TypeError:
+                ok = False
+            if not ok:
+                raise SearchError(f"measure({code}, {temp}) gave {value!r}, not a frequency", points)
+            cache[key] = float(value)
+            points.append((code, float(temp), float(value)))
+        return cache[key]
+
+    d = {}
+
+    def D(code):
+        if code not in d:
+            d[code] = f(code, COLD) - f(code, HOT)
+        return d[code]
+
+    a, b = lo, hi
+    railed = None
+    if _sign(D(a)) * _sign(D(b)) > 0:
+        railed = a if abs(D(a)) <= abs(D(b)) else b
+        D((lo + hi) // 2)
+        code = railed
+    else:
+        while b - a > 1:
+            mid = (a + b) // 2
+            if _sign(D(mid)) == _sign(D(a)):
+                a = mid
+            else:
+                b = mid
+        code = a if abs(D(a)) <= abs(D(b)) else b
+    ordered = [d[c] for c in sorted(d)]
+    steps = [_sign(y - x) for x, y in zip(ordered, ordered[1:])]
+    if 1 in steps and -1 in steps:
+        raise SearchError("F(0) - F(70) is not monotonic in the code: "
+                          + ", ".join(f"{c}: {d[c]:.6g}" for c in sorted(d)), points)
+    result = Result(code, railed, points, len(points), len(points), dict(d))
+    if drift_temps:
+        result.drift_points = [(float(t), f(code, t)) for t in drift_temps]
+        result.drift_ppm = box_drift_ppm(result.drift_points)
+        result.calls = len(points)
+    return result
