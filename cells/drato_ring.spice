@@ -30,11 +30,12 @@ xs3 n3 n4 VRING VDD VSS RANGE drato_ring_stage
 xs4 n4 n5 VRING VDD VSS RANGE drato_ring_stage
 xs5 n5 n1 VRING VDD VSS RANGE drato_ring_stage
 
-* output buffer on VRING: two minimum inverters, so the ring node sees one small gate
-xbp1 OUTB n1 VRING VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbn1 OUTB n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbp2 OUT OUTB VRING VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbn2 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output buffer on VRING: two inverters three times as strong as a leg, so that their crowbar current
+* during the ring's slow edges stays a small part of the ring's charge per cycle
+xbp1 OUTB n1 VRING VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbn1 OUTB n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp2 OUT OUTB VRING VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbn2 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VRING decap: 4 pF of MIM holds the ripple of one stage's 30 fC below 10 mV
 xcd1 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
