@@ -7,7 +7,7 @@ DRATO level shifter: the ring on a held VRING, the level shifter and a flip-flop
 * vring: the ring's supply, held by a source in this block bench only (0.5 V at tt; 0.6 V at ss_cold and
 * 0.44 V at ff_hot by parameter); range = 1: high range, 0: low range, RANGE through a kit inverter
 .param vring=0.5 range=1
-* run length: ten periods of the slowest corner's ring (ss_cold, 12 us high, 48 us low), then six measured
+* run length: ten periods of the slowest corner's ring (ss_cold at 0.6 V: 13 us high, 52 us low)
 .param tstop={150u+450u*(1-range)} tmax={20n+60n*(1-range)}
 
 * supplies apart: ring and RANGE inverter, level shifter, flip-flop
@@ -46,7 +46,7 @@ meas tran t2 when v(clk)=$&hv rise=10
 meas tran tf when v(clk)=$&hv fall=1 td=t1
 let f_clk_khz = 6/(t2-t1)/1k
 let duty_pct = 100*(tf-t1)/((t2-t1)/6)
-* ring periods over the same window per CLK period: 1 when each period has one clean edge
+* CLK rises per ring period, six of each: 1 when every period has one clean edge
 meas tran r1 when v(out)=$&hr rise=1 td=t1
 meas tran r2 when v(out)=$&hr rise=7 td=t1
 let edges_per_period = (r2-r1)/(t2-t1)

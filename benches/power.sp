@@ -22,16 +22,21 @@ xring vdd 0 vring range out outb drato_ring
 xls vddls 0 vring out outb clk drato_ls
 xload clk vddl 0 drato_clk_load
 
-.save v(clk) i(vdd) i(vls)
-.tran 0.1u 4.2m 0 0.1u
+.save v(clk) v(vdd) i(vdd) i(vls)
+.tran 0.1u 3.2m 0 0.1u
 
-* whole periods: 200 high-range periods after 2.5 ms of settling
-.meas tran t1 when v(clk)=0.9 rise=1 td=2.5m
-.meas tran t2 when v(clk)=0.9 rise=201 td=2.5m
-.meas tran f_high_khz param='200/(t2-t1)/1k'
-.meas tran q_core integ i(vdd) from=t1 to=t2
-.meas tran q_ls integ i(vls) from=t1 to=t2
-.meas tran p_core_nw param='-q_core/(t2-t1)*vdd*1e9'
-.meas tran p_ls_nw param='-q_ls/(t2-t1)*vdd*1e9'
-.meas tran p_high_nw param='p_core_nw+p_ls_nw'
+* whole periods: 200 high-range periods after 1.5 ms of settling
+.control
+run
+meas tran t1 when v(clk)=0.9 rise=1 td=1.5m
+meas tran t2 when v(clk)=0.9 rise=201 td=1.5m
+meas tran q_core integ i(vdd) from=t1 to=t2
+meas tran q_ls integ i(vls) from=t1 to=t2
+meas tran v_supply avg v(vdd) from=t1 to=t2
+let f_high_khz=200/(t2-t1)/1k
+let p_core_nw=-q_core/(t2-t1)*v_supply*1e9
+let p_ls_nw=-q_ls/(t2-t1)*v_supply*1e9
+let p_high_nw=p_core_nw+p_ls_nw
+print f_high_khz p_core_nw p_ls_nw p_high_nw
+.endc
 .end

@@ -2,9 +2,12 @@
 """Drift bench: TC code search on F(0 C) - F(70 C), then box drift at five temperatures.
 
 Run by signoff as a command bench, once for each corner. Each point is one whole-circuit ngspice run
-in the low range from a 10 us supply ramp, with the resistor's body coefficient restored: the deck reads
+in the low range, with the resistor's body coefficient restored: the deck reads
 build/kit/xhigh_po_tc.spice ahead of $SIGNOFF_HEADER, since ngspice keeps a subcircuit's first definition.
-The frequency is the mean of 40 periods after 4 ms. Prints `name = number` lines; exits 1 on any failure.
+The first run starts from a 10 us supply ramp and measures after 2 ms. Each later run resumes from the
+node voltages at the end of the last run (wrnodev, then .ic with uic), so the oscillator is already
+running and only the loop's settling to the new code or temperature is simulated: 0.8 ms, then 20
+periods are measured. Prints `name = number` lines; exits 1 on any failure.
 """
 import argparse
 import os
@@ -28,18 +31,28 @@ DECK = """* DRATO drift point: TC {code}, FT {ft}, {temp} C
 .include "{netlist}"
 .include "{root}/cells/drato_top.spice"
 .include "{root}/benches/drive.inc"
-vdd vdd 0 pwl(0 0 10u {{vdd}})
-vload vddl 0 pwl(0 0 10u {{vdd}})
+{start}
 xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc={code} ft={ft}
 xrange vdd 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 xdut vdd 0 range tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 clk drato_top
 xload clk vddl 0 drato_clk_load
 .save v(clk)
-.tran 0.2u 5.3m 0 0.2u
-.meas tran t1 when v(clk)=0.9 rise=1 td=4m
-.meas tran t2 when v(clk)=0.9 rise=41 td=4m
-.meas tran f_hz param='40/(t2-t1)'
+.tran 0.2u {stop} 0 0.2u {uic}
+.meas tran t1 when v(clk)=0.9 rise=1 td={settle}
+.meas tran t2 when v(clk)=0.9 rise=21 td={settle}
+.meas tran f_hz param='20/(t2-t1)'
+.control
+run
+wrnodev nodes.ic
+.endc
 .end
+"""
+
+RAMP = """vdd vdd 0 pwl(0 0 10u {vdd})
+vload vddl 0 pwl(0 0 10u {vdd})"""
+RESUME = """vdd vdd 0 {vdd}
+vload vddl 0 {vdd}
+.include "{state}"
 """
 
 
@@ -60,9 +73,16 @@ def frequency(log_text):
     return value
 
 
-def simulate(folder, code, temp, ft, env):
-    deck = DECK.format(code=code, ft=ft, temp=f"{temp:g}", kit=KIT_TC, header=env["SIGNOFF_HEADER"],
-                       netlist=env["SIGNOFF_NETLIST"], root=ROOT)
+def deck_text(code, temp, ft, env, state=None):
+    """The deck of one point: from a supply ramp, or resumed from the node voltages in the file state."""
+    start = RESUME.format(vdd="{vdd}", state=state) if state else RAMP
+    return DECK.format(code=code, ft=ft, temp=f"{temp:g}", kit=KIT_TC, header=env["SIGNOFF_HEADER"],
+                       netlist=env["SIGNOFF_NETLIST"], root=ROOT, start=start, uic="uic" if state else "",
+                       settle="0.8m" if state else "2m", stop="1.5m" if state else "2.7m")
+
+
+def simulate(folder, code, temp, ft, env, state=None):
+    deck = deck_text(code, temp, ft, env, state)
     run = folder / f"tc{code:02d}_t{temp:g}"
     run.mkdir(parents=True, exist_ok=True)
     (run / "deck.sp").write_text(deck)
@@ -72,7 +92,7 @@ def simulate(folder, code, temp, ft, env):
     if done.returncode != 0:
         raise RunError(f"ngspice exited with {done.returncode} at TC {code}, {temp:g} C; see {run}/run.log")
     try:
-        return frequency(text)
+        return frequency(text), run / "nodes.ic"
     except RunError as error:
         raise RunError(f"{error} at TC {code}, {temp:g} C; see {run}/run.log") from None
 
@@ -91,9 +111,12 @@ def main(argv=None):
         return 1
     folder = Path(env["SIGNOFF_DIR"])
 
+    states = {}
+
     def measure(code, temp):
-        value = simulate(folder, code, temp, args.ft, env)
-        print(f"point TC {code} at {temp:g} C: {value:.6f} Hz", flush=True)
+        state = states.get(temp) or next(iter(states.values()), None)
+        value, states[temp] = simulate(folder, code, temp, args.ft, env, state)
+        print(f"point TC {code} at {temp:g} C: {value:.6f} Hz" + " (resumed)" * bool(state), flush=True)
         return value
 
     try:
