@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_TC := build/kit/xhigh_po_tc.spice
 
-.PHONY: all kit sim test pytest signoff pending ring loopopen leak table clean
+.PHONY: all kit sim test pytest signoff pending ring loopopen lsbench table clean
 
 all: kit
 
@@ -44,8 +44,8 @@ ring:
 loopopen: kit
 	$(SIGNOFF) sim signoff/drato.toml core_open --corner tt
 
-leak:
-	$(SIGNOFF) sim signoff/drato.toml leak --corner ff_hot
+lsbench:
+	$(SIGNOFF) sim signoff/drato.toml ls --corner tt
 
 # README's table of results, from the last signoff run
 table:

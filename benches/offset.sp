@@ -39,7 +39,7 @@ while code < 32
   alter v.xcodes.vtc1 dc = $&x
   let x = $vsupply*(1 - code + 2*floor(code/2))
   alter v.xcodes.vtc0 dc = $&x
-  dc vd -0.1 0.3 2m
+  dc vd -0.05 0.25 3m
   let coarse_{$&code} = -1
   meas dc coarse_{$&code} when i(vpg)=0
   let found = coarse_{$&code}
@@ -47,9 +47,9 @@ while code < 32
     let bad = bad + 1
     let found = 0
   end
-  let lo = found - 4m
-  let hi = found + 4m
-  dc vd $&lo $&hi 0.05m
+  let lo = found - 3m
+  let hi = found + 3m
+  dc vd $&lo $&hi 0.25m
   let fine_{$&code} = -1
   meas dc fine_{$&code} when i(vpg)=0
   let found = fine_{$&code}

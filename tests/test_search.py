@@ -1,4 +1,5 @@
 """TC code search on fake oscillators with a known best code."""
+import math
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+import search  # noqa: E402
 from search import SearchError, search_tc  # noqa: E402
 from waves import box_drift_ppm  # noqa: E402
 
@@ -99,3 +101,65 @@ def test_exact_zero_and_ties():
     # Crossing halfway between 9 and 10: the lower code.
     r = search_tc(Fake(0, d=lambda c: c - 9.5))
     assert r.code == 9 and r.railed is None
+
+
+# interpolate_tc: two probes, D linear in ln(1 + code)
+
+def log_law(best, slope):
+    """F(code, T) whose D = F(0) - F(70) is slope * (ln(1 + code) - ln(1 + best)), exactly."""
+    def measure(code, temp):
+        d = slope * (math.log1p(code) - math.log1p(best))
+        return 32000.0 + d * (35.0 - temp) / 70.0
+    return measure
+
+
+@pytest.mark.parametrize("best", [3, 10, 17, 25])
+@pytest.mark.parametrize("slope", [-400.0, 250.0])
+def test_interpolation_finds_the_code_in_both_directions(best, slope):
+    calls = []
+
+    def measure(code, temp):
+        calls.append((code, temp))
+        return log_law(best, slope)(code, temp)
+
+    result = search.interpolate_tc(measure)
+    assert result.code == best
+    assert result.railed is None
+    assert len(calls) == result.calls <= 9
+    assert len(set(calls)) == len(calls)
+    assert [t for t, _ in result.drift_points] == list(search.DRIFT_TEMPS)
+
+
+@pytest.mark.parametrize("best,end", [(-0.9, 0), (60, 31)])
+def test_interpolation_rails_outside_the_range(best, end):
+    def measure(code, temp):
+        d = 300.0 * (math.log1p(code) - math.log1p(best))
+        return 32000.0 + d * (35.0 - temp) / 70.0
+
+    result = search.interpolate_tc(measure)
+    assert result.railed == end and result.code == end
+
+
+def test_interpolation_fails_when_the_code_does_not_act():
+    with pytest.raises(search.SearchError):
+        search.interpolate_tc(lambda code, temp: 32000.0 + 10.0 * (35.0 - temp))
+
+
+def test_interpolation_passes_errors_and_bad_values_on():
+    def broken(code, temp):
+        raise RuntimeError("ngspice died")
+
+    with pytest.raises(RuntimeError, match="ngspice died"):
+        search.interpolate_tc(broken)
+    with pytest.raises(search.SearchError):
+        search.interpolate_tc(lambda code, temp: float("nan"))
+
+
+def test_interpolation_box_drift_is_the_known_one():
+    # F falls 1% linearly over 0..70 C at every code: D never crosses, the search rails
+    def measure(code, temp):
+        return 32000.0 * (1 - 0.01 * temp / 70.0) * (1 + 1e-4 * code)
+
+    result = search.interpolate_tc(measure)
+    assert result.railed is not None
+    assert result.drift_ppm == pytest.approx(1e6 * 0.01 / 70 / (1 - 0.005), rel=1e-3)

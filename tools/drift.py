@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Drift bench: TC code search on F(0 C) - F(70 C), then box drift at five temperatures.
+"""Drift bench: TC code from F(0 C) - F(70 C) at two probe codes, then box drift at five temperatures.
 
 Run by signoff as a command bench, once for each corner. Each point is one whole-circuit ngspice run
 in the low range, with the resistor's body coefficient restored: the deck reads
 build/kit/xhigh_po_tc.spice ahead of $SIGNOFF_HEADER, since ngspice keeps a subcircuit's first definition.
 The first run starts from a 10 us supply ramp and measures after 2 ms. Each later run resumes from the
 node voltages at the end of the last run (wrnodev, then .ic with uic), so the oscillator is already
-running and only the loop's settling to the new code or temperature is simulated: 0.8 ms, then 20
-periods are measured. Prints `name = number` lines; exits 1 on any failure.
+running and only the loop's settling to the new code or temperature is simulated: 0.6 ms, then 10
+periods are measured. A whole-circuit point costs minutes, so the code comes from two probe codes
+(search.interpolate_tc, 9 runs at most) rather than a bisection (search_tc, up to 17).
+Prints `name = number` lines; exits 1 on any failure.
 """
 import argparse
 import os
@@ -18,9 +20,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from search import SearchError, search_tc  # noqa: E402
+from search import SearchError, interpolate_tc  # noqa: E402
 
 KIT_TC = ROOT / "build" / "kit" / "xhigh_po_tc.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 F_LINE = re.compile(r"^f_hz\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|measure.*failed", re.I | re.M)
 
@@ -30,6 +33,7 @@ DECK = """* DRATO drift point: TC {code}, FT {ft}, {temp} C
 .temp {temp}
 .include "{netlist}"
 .include "{root}/cells/drato_top.spice"
+.include "{kit_cells}"
 .include "{root}/benches/drive.inc"
 {start}
 xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc={code} ft={ft}
@@ -39,8 +43,8 @@ xload clk vddl 0 drato_clk_load
 .save v(clk)
 .tran 0.2u {stop} 0 0.2u {uic}
 .meas tran t1 when v(clk)=0.9 rise=1 td={settle}
-.meas tran t2 when v(clk)=0.9 rise=21 td={settle}
-.meas tran f_hz param='20/(t2-t1)'
+.meas tran t2 when v(clk)=0.9 rise=11 td={settle}
+.meas tran f_hz param='10/(t2-t1)'
 .control
 run
 wrnodev nodes.ic
@@ -77,8 +81,8 @@ def deck_text(code, temp, ft, env, state=None):
     """The deck of one point: from a supply ramp, or resumed from the node voltages in the file state."""
     start = RESUME.format(vdd="{vdd}", state=state) if state else RAMP
     return DECK.format(code=code, ft=ft, temp=f"{temp:g}", kit=KIT_TC, header=env["SIGNOFF_HEADER"],
-                       netlist=env["SIGNOFF_NETLIST"], root=ROOT, start=start, uic="uic" if state else "",
-                       settle="0.8m" if state else "2m", stop="1.5m" if state else "2.7m")
+                       netlist=env["SIGNOFF_NETLIST"], root=ROOT, kit_cells=KIT_CELLS, start=start, uic="uic" if state else "",
+                       settle="0.6m" if state else "2m", stop="1.1m" if state else "2.5m")
 
 
 def simulate(folder, code, temp, ft, env, state=None):
@@ -106,6 +110,9 @@ def main(argv=None):
     if missing:
         print(f"error: {', '.join(missing)} not set: signoff runs this bench", file=sys.stderr)
         return 1
+    if not KIT_CELLS.exists():
+        print(f"error: the kit's cells {KIT_CELLS} are missing", file=sys.stderr)
+        return 1
     if not KIT_TC.exists():
         print(f"error: {KIT_TC} is missing: run make kit first", file=sys.stderr)
         return 1
@@ -120,12 +127,12 @@ def main(argv=None):
         return value
 
     try:
-        result = search_tc(measure)
+        result = interpolate_tc(measure)
     except (RunError, SearchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if result.railed is not None:
-        print(f"error: the TC search railed at code {result.railed}", file=sys.stderr)
+        print(f"error: the TC code railed at code {result.railed} (D = F(0) - F(70) at the probes: {result.d})", file=sys.stderr)
         return 1
     for temp, value in result.drift_points:
         print(f"f_{temp:g}c_khz = {value / 1e3:.6f}".replace(".5c", "p5c"))

@@ -98,3 +98,47 @@ def search_tc(measure, lo=0, hi=31, drift_temps=DRIFT_TEMPS):
         result.drift_ppm = box_drift_ppm(result.drift_points)
         result.calls = len(points)
     return result
+
+
+def interpolate_tc(measure, probes=(6, 14), lo=0, hi=31, drift_temps=DRIFT_TEMPS):
+    """The code from two probe codes: D = F(0 C) - F(70 C) taken as linear in ln(1 + code), since the
+    structural offset is n*UT*ln(1 + code). The crossing is rounded to the nearest code; a crossing
+    outside lo..hi is railed at that end. Then the box drift at drift_temps at that code.
+
+    Calls: 4 for the probes and 3 to 5 for the drift check, 9 at most. A whole-circuit point costs
+    minutes, so this takes about half the calls of search_tc, at the price of trusting the log law
+    between the probes.
+    """
+    if len(set(probes)) != 2 or not all(lo <= probe <= hi for probe in probes):
+        raise ValueError("two different probe codes inside lo..hi are needed")
+    cache, points = {}, []
+
+    def f(code, temp):
+        key = (code, float(temp))
+        if key not in cache:
+            value = measure(code, temp)
+            try:
+                ok = math.isfinite(value) and value > 0
+            except TypeError:
+                ok = False
+            if not ok:
+                raise SearchError(f"measure({code}, {temp}) gave {value!r}, not a frequency", points)
+            cache[key] = float(value)
+            points.append((code, float(temp), float(value)))
+        return cache[key]
+
+    d = {code: f(code, COLD) - f(code, HOT) for code in probes}
+    (c1, d1), (c2, d2) = sorted(d.items())
+    if d1 == d2:
+        raise SearchError(f"F(0) - F(70) is the same at codes {c1} and {c2}: the code does not act", points)
+    u1, u2 = math.log1p(c1), math.log1p(c2)
+    u = u1 - d1 * (u2 - u1) / (d2 - d1)
+    wanted = math.expm1(u)
+    code = min(max(round(wanted), lo), hi)
+    railed = None if lo - 0.5 <= wanted <= hi + 0.5 else code
+    result = Result(code, railed, points, 0, len(points), dict(d))
+    if drift_temps:
+        result.drift_points = [(float(t), f(code, t)) for t in drift_temps]
+        result.drift_ppm = box_drift_ppm(result.drift_points)
+    result.calls = len(points)
+    return result
