@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_TC := build/kit/xhigh_po_tc.spice
 
-.PHONY: all kit sim test pytest signoff pending ring loopopen lsbench table clean
+.PHONY: all kit sim test pytest signoff pending ring loopopen lsbench plots table clean
 
 all: kit
 
@@ -47,9 +47,14 @@ loopopen: kit
 lsbench:
 	$(SIGNOFF) sim signoff/drato.toml ls --corner tt
 
+# the datasheet's plots, from the last make ring and make sim
+plots:
+	$(PYTHON) tools/plots.py ring build/signoff/drato.sim.ring/spec/ring/tt/run.log docs/plots/ring_f_vring.png
+	$(PYTHON) tools/plots.py startup build/signoff/drato.sim.osc/spec/osc/tt_tramp_1m/osc.txt docs/plots/startup_tt.png
+
 # README's table of results, from the last signoff run
 table:
-	$(PYTHON) tools/table.py spec/table.md README.md
+	$(PYTHON) tools/table.py build/signoff/drato/spec/table.md README.md
 
 clean:
 	rm -rf build spec

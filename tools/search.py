@@ -46,10 +46,8 @@ def _sign(x):
     return (x > 0) - (x < 0)
 
 
-def search_tc(measure, lo=0, hi=31, drift_temps=DRIFT_TEMPS):
-    """Search codes lo..hi; see the module's docstring. drift_temps=() skips the drift check."""
-    if hi - lo < 1:
-        raise ValueError("the code range needs two codes or more")
+def _cached(measure):
+    """measure with each (code, temp) run once and checked for a frequency, and the list of points run."""
     cache, points = {}, []
 
     def f(code, temp):
@@ -65,6 +63,15 @@ def search_tc(measure, lo=0, hi=31, drift_temps=DRIFT_TEMPS):
             cache[key] = float(value)
             points.append((code, float(temp), float(value)))
         return cache[key]
+
+    return f, points
+
+
+def search_tc(measure, lo=0, hi=31, drift_temps=DRIFT_TEMPS):
+    """Search codes lo..hi; see the module's docstring. drift_temps=() skips the drift check."""
+    if hi - lo < 1:
+        raise ValueError("the code range needs two codes or more")
+    f, points = _cached(measure)
 
     d = {}
 
@@ -111,21 +118,7 @@ def interpolate_tc(measure, probes=(6, 14), lo=0, hi=31, drift_temps=DRIFT_TEMPS
     """
     if len(set(probes)) != 2 or not all(lo <= probe <= hi for probe in probes):
         raise ValueError("two different probe codes inside lo..hi are needed")
-    cache, points = {}, []
-
-    def f(code, temp):
-        key = (code, float(temp))
-        if key not in cache:
-            value = measure(code, temp)
-            try:
-                ok = math.isfinite(value) and value > 0
-            except TypeError:
-                ok = False
-            if not ok:
-                raise SearchError(f"measure({code}, {temp}) gave {value!r}, not a frequency", points)
-            cache[key] = float(value)
-            points.append((code, float(temp), float(value)))
-        return cache[key]
+    f, points = _cached(measure)
 
     d = {code: f(code, COLD) - f(code, HOT) for code in probes}
     (c1, d1), (c2, d2) = sorted(d.items())

@@ -1,0 +1,67 @@
+# DRATO datasheet
+
+DRATO is a trimmed nanowatt frequency reference for SKY130. It gives a 32 kHz or 128 kHz clock on a 1.8 V
+CMOS output from a 1.62 to 1.98 V supply, over 0 to 70 C, and is meant as the always-on wake-up and
+timestamp clock of a sensor chip. The frequency follows F = (1 - Vos/VRING) / (R Ceq), eq. 7 of "A 400 fJ
+Per-Cycle Frequency Reference for Internet of Things" (section III): a res_xhigh_po string R, the ring's
+charge per cycle Ceq, and a structural, PTAT offset Vos of the OTA that holds the ring's supply VRING at
+the string's voltage. The temperature code TC sets Vos and cancels the resistor's coefficient, and the
+frequency code FT sets R.
+
+This is a first cut. Every figure below comes from simulation of the schematic netlists (kit devices,
+estimated wire loads), at the run named beside it; nothing is drawn or extracted yet, and the production
+trim procedure is preliminary until the calibration controller exists.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| RANGE | input, 1.8 V CMOS | 0: low range (32 kHz), 1: high range (128 kHz) |
+| TC4..TC0 | input, 1.8 V CMOS, MSB first | temperature code, 0 to 31, default 10 |
+| FT5..FT0 | input, 1.8 V CMOS, MSB first | frequency code, 0 to 63, default 25; FT4..FT0 are the 5-bit fine trim |
+| CLK | output, 1.8 V | the clock; drives one flip-flop clock pin and 20 fF of wire |
+
+Code pins are static. A change of RANGE or FT settles within about 0.5 ms (tt); the clock runs on
+through it.
+
+## Characteristics at tt, 27 C, 1.8 V, default codes
+
+| quantity | value | run |
+|---|---|---|
+| low-range frequency | 32.39 kHz | `signoff sim signoff/drato.toml osc --corner tt` |
+| high-range frequency | 131.6 kHz | same run |
+| high-to-low ratio | 4.061 | same run |
+| start-up from a 10 us / 1 ms ramp to 1% of the final period | 0.63 / 1.46 ms from the start of the ramp | same run |
+| settling after RANGE up / down | 0.36 / 0.52 ms | same run |
+| total power, high range | 168.9 nW, of which the level shifter 18.2 nW | `signoff sim signoff/drato.toml power --corner tt` |
+| line sensitivity, low range, 1.62 to 1.98 V | 611 ppm/V | `signoff sim signoff/drato.toml line --corner tt` |
+| period overshoot after a one-LSB FT step | 9.4% low range, 11.0% high range | `signoff sim signoff/drato.toml loop --corner tt` |
+| FT step | 1.48% of R at FT = 0 | DC run of the string at tt |
+| TC step near code 10 | about 3 mV of Vos | `benches/offset.sp` at tt |
+
+The corner figures and the rows that are not met yet are in the README's table of results and in
+`signoff/pending`. The drift after trim is not yet within the specification's 150 ppm/C
+(`docs/failures.md`).
+
+## Production trim (preliminary)
+
+Both codes are set at test, low range, at the test temperature, with the part's clock counted against
+the tester's reference clock.
+
+1. Apply TC = 10 and FT = 25, power up, and wait 5 ms.
+2. Set FT by a successive approximation from FT5 down to FT0, waiting 1 ms after each change before
+   counting, then keep the nearer of the last two codes to 32 kHz.
+3. Choose TC from the frequency at two temperatures (the lot's characterisation gives the code), then
+   repeat step 2, since a new TC moves the frequency.
+4. Store both codes. The high range needs no trim of its own.
+
+The order of step 3 follows from a case of the design review (S-1 in `doc/design_review.rst`): a code
+chosen before the frequency trim tilts the compensation once FT moves the current.
+
+## Plots
+
+![Ring alone: frequency and charge per cycle over VRING](plots/ring_f_vring.png)
+
+![Start-up from a 1 ms supply ramp, RANGE switched up at 3.5 ms and back at 5 ms](plots/startup_tt.png)
