@@ -54,7 +54,7 @@ plots:
 
 # README's table of results, from the last signoff run
 table:
-	$(PYTHON) tools/table.py build/signoff/drato/spec/table.md README.md
+	$(PYTHON) tools/table.py README.md "\`signoff run signoff/drato.toml\`" build/signoff/drato/spec/table.md
 
 clean:
 	rm -rf build spec

@@ -4,7 +4,7 @@ DRATO regulation loop: one-LSB frequency-trim step in each range
 .include drive.inc
 
 * FT goes from 24 to 25 at tstep: FT0 rises; one run in the low range, one in the high range
-.param tstep=2m tstop=3.2m rng=0
+.param tstep=1.6m tstop=2.4m rng=0
 vdd vdd 0 pwl(0 0 10u {vdd})
 vload vddl 0 pwl(0 0 10u {vdd})
 

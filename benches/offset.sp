@@ -27,7 +27,7 @@ setplot const
 let vos = vector(32)
 let bad = 0
 let code = 0
-* each code: a coarse sweep finds the crossing, a fine one around it measures it
+* each code: a coarse sweep (3 mV) finds the crossing, a fine one (0.25 mV) over 1.5 coarse steps either side measures it
 while code < 32
   let x = $vsupply*(1 - floor(code/16))
   alter v.xcodes.vtc4 dc = $&x
@@ -47,8 +47,8 @@ while code < 32
     let bad = bad + 1
     let found = 0
   end
-  let lo = found - 3m
-  let hi = found + 3m
+  let lo = found - 4.5m
+  let hi = found + 4.5m
   dc vd $&lo $&hi 0.25m
   let fine_{$&code} = -1
   meas dc fine_{$&code} when i(vpg)=0

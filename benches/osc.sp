@@ -5,7 +5,7 @@ DRATO oscillator from a supply ramp, range switched up and back
 
 * supply ramp length (the startup row sets it) and the range timeline
 .param tramp=100u
-.param tup=3.5m tdown=5m tstop=6.5m
+.param tup=2.5m tdown=3.5m tstop=4.7m
 
 * supply of the IP, and of the load flip-flop apart
 vdd vdd 0 pwl(0 0 {tramp} {vdd})

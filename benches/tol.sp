@@ -11,18 +11,18 @@ xdut vdd 0 range tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 clk drato_top
 xload clk vddl 0 drato_clk_load
 
 .save v(clk)
-.tran 0.2u 2.9m 0 0.2u
+.tran 0.2u 2.45m 0 0.2u
 
 .control
 * run at the options that every bench shares, then with reltol, abstol, vntol and the step ten times tighter
 run
-meas tran ta1 when v(clk)=0.9 rise=1 td=2.2m
-meas tran ta2 when v(clk)=0.9 rise=21 td=2.2m
+meas tran ta1 when v(clk)=0.9 rise=1 td=1.8m
+meas tran ta2 when v(clk)=0.9 rise=21 td=1.8m
 let f_default=20/(ta2-ta1)
 option reltol=1e-5 abstol=1e-15 vntol=1e-8
-tran 0.02u 2.9m 0 0.02u
-meas tran tb1 when v(clk)=0.9 rise=1 td=2.2m
-meas tran tb2 when v(clk)=0.9 rise=21 td=2.2m
+tran 0.02u 2.45m 0 0.02u
+meas tran tb1 when v(clk)=0.9 rise=1 td=1.8m
+meas tran tb2 when v(clk)=0.9 rise=21 td=1.8m
 let f_tight=20/(tb2-tb1)
 let f_default_khz=f_default/1k
 let f_tight_khz=f_tight/1k

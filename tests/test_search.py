@@ -156,10 +156,21 @@ def test_interpolation_passes_errors_and_bad_values_on():
 
 
 def test_interpolation_box_drift_is_the_known_one():
-    # F falls 1% linearly over 0..70 C at every code: D never crosses, the search rails
+    # D crosses at code 10; a bow of 0.1% at both ends, equal at 0 and 70 C, sets the box
+    def measure(code, temp):
+        tilt = 1e-3 * (math.log1p(code) - math.log1p(10)) * (35.0 - temp) / 70.0
+        return 32000.0 * (1 + tilt + 1e-3 * ((temp - 35.0) / 35.0) ** 2)
+
+    result = search.interpolate_tc(measure)
+    assert result.code == 10 and result.railed is None
+    assert result.drift_ppm == pytest.approx(1e6 * 1e-3 / 1.0005 / 70, rel=1e-6)
+
+
+def test_a_railed_interpolation_runs_no_drift_check():
     def measure(code, temp):
         return 32000.0 * (1 - 0.01 * temp / 70.0) * (1 + 1e-4 * code)
 
     result = search.interpolate_tc(measure)
     assert result.railed is not None
-    assert result.drift_ppm == pytest.approx(1e6 * 0.01 / 70 / (1 - 0.005), rel=1e-3)
+    assert result.calls == 4 and result.drift_points == []
+    assert math.isnan(result.drift_ppm)

@@ -37,4 +37,13 @@ def test_garbled_table_fails():
 def test_missing_table_fails(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text(f"{table.BEGIN}\n{table.END}\n")
-    assert table.main([str(tmp_path / "absent.md"), str(readme)]) == 1
+    assert table.main([str(readme), "x", str(tmp_path / "absent.md")]) == 1
+
+
+def test_tables_merge_with_one_header_and_each_row_once():
+    ok = (CASES / "table_ok.md").read_text()
+    other = table.HEADER + "\n|---|---|---|---|---|---|---|---|\n| line_row | at most 5000 | 611 | ppm/V | tt | 611 | 611 | met |\n"
+    text = table.merged([ok, other, ok])
+    assert text.count(table.HEADER) == 1
+    assert text.count("function_typical_row") == 1
+    assert text.index("function_typical_row") < text.index("drift_row") < text.index("line_row")

@@ -6,7 +6,7 @@ in the low range, with the resistor's body coefficient restored: the deck reads
 build/kit/xhigh_po_tc.spice ahead of $SIGNOFF_HEADER, since ngspice keeps a subcircuit's first definition.
 The first run starts from a 10 us supply ramp and measures after 2 ms. Each later run resumes from the
 node voltages at the end of the last run (wrnodev, then .ic with uic), so the oscillator is already
-running and only the loop's settling to the new code or temperature is simulated: 0.6 ms, then 10
+running and only the loop's settling to the new code or temperature is simulated: 0.4 ms, then 10
 periods are measured. A whole-circuit point costs minutes, so the code comes from two probe codes
 (search.interpolate_tc, 9 runs at most) rather than a bisection (search_tc, up to 17).
 Prints `name = number` lines; exits 1 on any failure.
@@ -82,7 +82,7 @@ def deck_text(code, temp, ft, env, state=None):
     start = RESUME.format(vdd="{vdd}", state=state) if state else RAMP
     return DECK.format(code=code, ft=ft, temp=f"{temp:g}", kit=KIT_TC, header=env["SIGNOFF_HEADER"],
                        netlist=env["SIGNOFF_NETLIST"], root=ROOT, kit_cells=KIT_CELLS, start=start, uic="uic" if state else "",
-                       settle="0.6m" if state else "2m", stop="1.1m" if state else "2.5m")
+                       settle="0.4m" if state else "2m", stop="0.8m" if state else "2.5m")
 
 
 def simulate(folder, code, temp, ft, env, state=None):

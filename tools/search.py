@@ -110,9 +110,10 @@ def search_tc(measure, lo=0, hi=31, drift_temps=DRIFT_TEMPS):
 def interpolate_tc(measure, probes=(6, 14), lo=0, hi=31, drift_temps=DRIFT_TEMPS):
     """The code from two probe codes: D = F(0 C) - F(70 C) taken as linear in ln(1 + code), since the
     structural offset is n*UT*ln(1 + code). The crossing is rounded to the nearest code; a crossing
-    outside lo..hi is railed at that end. Then the box drift at drift_temps at that code.
+    outside lo..hi is railed at that end, and then no drift check is run. Otherwise the box drift at
+    drift_temps at that code.
 
-    Calls: 4 for the probes and 3 to 5 for the drift check, 9 at most. A whole-circuit point costs
+    Calls: 4 for the probes and 3 to 5 for the drift check, 9 at most; 4 when railed. A whole-circuit point costs
     minutes, so this takes about half the calls of search_tc, at the price of trusting the log law
     between the probes.
     """
@@ -130,7 +131,7 @@ def interpolate_tc(measure, probes=(6, 14), lo=0, hi=31, drift_temps=DRIFT_TEMPS
     code = min(max(round(wanted), lo), hi)
     railed = None if lo - 0.5 <= wanted <= hi + 0.5 else code
     result = Result(code, railed, points, 0, len(points), dict(d))
-    if drift_temps:
+    if drift_temps and railed is None:
         result.drift_points = [(float(t), f(code, t)) for t in drift_temps]
         result.drift_ppm = box_drift_ppm(result.drift_points)
     result.calls = len(points)

@@ -26,29 +26,42 @@ def rows(table_text):
     return lines
 
 
+def merged(table_texts):
+    """One table from several of signoff's tables: one header, each row once, in order."""
+    lines, seen = [], set()
+    for text in table_texts:
+        head, rule, *body = rows(text)
+        lines = lines or [head, rule]
+        for line in body:
+            if line not in seen:
+                seen.add(line)
+                lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def splice(readme_text, table_text, source):
     if readme_text.count(BEGIN) != 1 or readme_text.count(END) != 1 or readme_text.index(BEGIN) > readme_text.index(END):
         raise TableError("the README needs exactly one pair of result markers, in order")
     head, rest = readme_text.split(BEGIN)
     _, tail = rest.split(END)
-    block = [BEGIN, "", f"Made by `{source}`. Transistor rows come from the schematic netlists; no layout is extracted yet.", ""]
+    block = [BEGIN, "", f"Made by {source}. Transistor rows come from the schematic netlists; no layout is extracted yet.", ""]
     block += rows(table_text) + ["", END]
     return head + "\n".join(block) + tail
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: table.py TABLE README [SOURCE]", file=sys.stderr)
+    """table.py README SOURCE TABLE [TABLE ...]: SOURCE names the runs that wrote the tables."""
+    if len(argv) < 3:
+        print("usage: table.py README SOURCE TABLE [TABLE ...]", file=sys.stderr)
         return 1
-    table, readme = Path(argv[0]), Path(argv[1])
-    source = argv[2] if len(argv) == 3 else "signoff run signoff/drato.toml"
+    readme, source, tables = Path(argv[0]), argv[1], [Path(name) for name in argv[2:]]
     try:
-        text = splice(readme.read_text(), table.read_text(), source)
+        text = splice(readme.read_text(), merged([table.read_text() for table in tables]), source)
     except (OSError, TableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     readme.write_text(text)
-    print(f"wrote the table of {table} into {readme}")
+    print(f"wrote {len(tables)} tables into {readme}")
     return 0
 
 

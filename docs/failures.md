@@ -34,3 +34,32 @@ or a standard-VT NMOS pull-down at a higher VRING flatten the slope only a littl
 and double the charge per cycle, which the 320 nW power row can't afford in the high range. The drift row
 stays pending; the next attempts are a ring whose charge is dominated by the MIM capacitors and a pull-up
 nearer moderate inversion.
+
+## Range ratio, attempt 1: 4.36 at ff_hot
+At ff, 70 C, 1.98 V the high range runs 4.36 times the low range (tt 4.06, ss_cold 4.01; CI's `signoff run`,
+schematic). The ring alone at ff, 70 C with VRING held at 0.45 V draws 0.629 pF of charge per cycle in the
+low range against 0.585 pF in the high range (a scratch run of `benches/ring_alone.sp`'s circuit), so at four
+times the current the high range runs 4.21 times faster. The output buffer accounts for about a sixth of it,
+and longer range switches (L = 2 and 4 um in place of 0.15 um) changed nothing, so switch leakage is not the
+cause. The row stays pending; the next attempt scales every current that does not follow RANGE (the buffer
+and the crowbar of a leg at a slow edge) with the range, and measures the charge per cycle leg by leg.
+
+## Drift, attempt 2: the TC array can't cover the corners
+CI's drift bench (two probe codes at 0 and 70 C, schematic, restored resistor coefficient) gives F(0 C) -
+F(70 C) = -812 and +235 Hz at codes 6 and 14 at tt, so the code lands near 12; at ss_cold it is -2354 and
+-1535 Hz, so the code rails above 31; at ff_hot +3229 and +4599 Hz, so the code lands at 0. The compensation
+depends on the corner far more than the array's reach (DR-3 sized it for +-35 mV about code 10). The
+corner spread comes with the ring's steep VRING(T): x = Vos/VRING moves with the corner's VT. The row stays
+pending with these figures; the next attempt is the ring of attempt 1 above and a larger design x.
+
+## Drift bench: the kit's inverters were missing from its decks
+The first drift runs stopped at once with "unknown subckt: sky130_fd_sc_hd__inv_1": signoff's netlist for a
+command bench holds the project's cells only, while plain decks get the kit's cells from signoff. Fix:
+`tools/drift.py` includes the kit's standard-cell netlist itself, and fails when it is missing.
+
+## CI time: the first timelines did not fit
+The first clean-clone `signoff run` had finished only the oscillator's corner runs, the line, power and
+offset rows and part of the drift search after an hour: a whole-circuit transient costs 2 to 4 CPU minutes
+a simulated ms in the low range and about four times as much in the high range. Fix: shorter windows in
+the osc, loop, tol and drift benches (each still settles before it measures), the TC code from two probe
+codes instead of a bisection, and no drift check at a railed code.
