@@ -67,6 +67,7 @@ The corners, from a clean-clone `signoff run` that was stopped after an hour, be
 | line_sensitivity (at most 5000 ppm/V) | 546 | 1525 | 264 | met |
 | trim_coverage, 50 samples at tt (at least 2 codes) | 8.47 (worst sample) | | | met |
 | drift (at most 150 ppm/C) | code near 12 | code above 31 | code 0 | pending: the array can't reach ss_cold |
+| tolerance, tt (at most 0.1%) | 0.0013% (`signoff sim ... tol --corner tt`; worked out from its printed crossing times, since the deck's own figure did not print in that run, fixed since) | | | met at tt |
 | tap_ratio, 64 FT codes (3.98 to 4.02) | 3.996 to 3.998 (`signoff sim ... tap --corner tt`) | not reached | not reached | met at tt |
 
 The rows of the model, the calibration and the logic are not built yet; `signoff/pending` lists them with

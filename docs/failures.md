@@ -63,3 +63,9 @@ offset rows and part of the drift search after an hour: a whole-circuit transien
 a simulated ms in the low range and about four times as much in the high range. Fix: shorter windows in
 the osc, loop, tol and drift benches (each still settles before it measures), the TC code from two probe
 codes instead of a bisection, and no drift check at a railed code.
+
+## Tolerance bench: its figure did not print
+The tol deck computed the default run's frequency as a vector, and the second, tighter transient made a new
+plot in which that vector was not seen, so f_shift_pct failed. The crossing times that both runs printed
+give 32393.5 and 32393.9 Hz, a shift of 0.0013% (`signoff sim signoff/drato.toml tol --corner tt`). Fix:
+the default frequency is kept in a string variable across the second run, checked on a small deck.
