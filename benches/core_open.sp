@@ -5,25 +5,32 @@ DRATO loop broken at PG: the second stage's current minus the diode's, PG swept 
 .include ../cells/drato_ring.spice
 .include drive.inc
 
-* core, string and ring with PG forced; a second core, its inputs set after the run to the first
-* one's VRES and VRING, gives the current that the second stage would draw at that PG (at DC)
-vdd vdd 0 {vdd}
+* core, string and ring with PG forced, from a 10 us supply ramp (a string solved at DC can settle
+* at a false negative VRES)
+vdd vdd 0 pwl(0 0 10u {vdd})
 xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=10 ft=25
-vrangen rangen 0 {vdd}
+* RANGE through a kit inverter: rng = 0 low range, 1 high range
+.param rng=0
+vrangen rangen 0 pwl(0 0 10u {vdd*(1-rng)})
 xrange rangen 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 xcore vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 drato_core
 xres vdd 0 vres range ft5 ft4 ft3 ft2 ft1 ft0 drato_res
 xring vdd 0 vring range out outb drato_ring
 cout out 0 4f
 coutb outb 0 4f
-xota vdd 0 vresb vringb pgb tc4 tc3 tc2 tc1 tc0 drato_core
+
+* a second core on its own supply and codes: its inputs, set after the run to the first one's VRES
+* and VRING at each step, give the current that the second stage would draw at that PG (at DC)
+vddb vddb 0 {vdd}
+xcodesb vddb 0 tcb4 tcb3 tcb2 tcb1 tcb0 ftb5 ftb4 ftb3 ftb2 ftb1 ftb0 drato_codes tc=10 ft=25
+xota vddb 0 vresb vringb pgb tcb4 tcb3 tcb2 tcb1 tcb0 drato_core
 vresb vresb 0 0.4
 vringb vringb 0 0.5
 vpgb pgb 0 0.9
 
 * PG: VSG from 0.60 V to 1.17 V in 30 mV steps, held 3 ms down to 0.25 ms (longest where the current is small)
 vpg pg 0 pwl(
-+ 0u {vdd-0.6} 2995u {vdd-0.6} 3000u {vdd-0.63} 5995u {vdd-0.63} 6000u {vdd-0.66}
++ 0u 0 10u {vdd-0.6} 2995u {vdd-0.6} 3000u {vdd-0.63} 5995u {vdd-0.63} 6000u {vdd-0.66}
 + 8995u {vdd-0.66} 9000u {vdd-0.69} 11995u {vdd-0.69} 12000u {vdd-0.72} 13995u {vdd-0.72}
 + 14000u {vdd-0.75} 15995u {vdd-0.75} 16000u {vdd-0.78} 17995u {vdd-0.78} 18000u {vdd-0.81}
 + 19995u {vdd-0.81} 20000u {vdd-0.84} 20995u {vdd-0.84} 21000u {vdd-0.87} 21995u {vdd-0.87}
@@ -32,11 +39,11 @@ vpg pg 0 pwl(
 + 25500u {vdd-1.05} 25995u {vdd-1.05} 26000u {vdd-1.08} 26245u {vdd-1.08} 26250u {vdd-1.11}
 + 26495u {vdd-1.11} 26500u {vdd-1.14} 26745u {vdd-1.14} 26750u {vdd-1.17} 26995u {vdd-1.17} )
 
-.save v(vres) v(vring) v(pg)
+.save v(vres) v(vring) v(pg) v(vddb) i(vpgb)
 .control
 set num_threads=1
 op
-let vs = v(vdd)
+let vs = v(vddb)
 set vsupply = "$&vs"
 setplot const
 let vsg = vector(20)*0.03 + 0.6
@@ -70,7 +77,8 @@ let vring_avg = vector(20)*0
 let err_na = vector(20)*0
 foreach rng 0 1
   if $rng = 1
-    alter vrangen dc = 0
+    alterparam rng=1
+    reset
   end
 * one run per range; VRES and VRING averaged over the last third of each step
   tran 1u 27m

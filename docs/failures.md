@@ -69,3 +69,21 @@ The tol deck computed the default run's frequency as a vector, and the second, t
 plot in which that vector was not seen, so f_shift_pct failed. The crossing times that both runs printed
 give 32393.5 and 32393.9 Hz, a shift of 0.0013% (`signoff sim signoff/drato.toml tol --corner tt`). Fix:
 the default frequency is kept in a string variable across the second run, checked on a small deck.
+
+## Start-up: the kick alone left the loop dead
+The OTA's compensation node (17 pF) can only be charged by the OTA's own 2 nA, which takes about 5 ms from
+0 V, so a kick on PG alone did not start the loop. A capacitor to VDD latched it at high current, and a fixed
+split to VDD moved F by +118% on a 0.36 V supply step. Fix: a 6.5 pF capacitor from VDD precharges that node
+to about 0.27 VDD during the ramp, and the OTA's current then takes it over; the kick in drato_start is kept
+weak, since a strong one made start-up slower (2.3 to 3.3 ms).
+
+## Open-loop run: two crossings in each range
+`benches/core_open.sp` finds the restoring crossing at the working point and a second one at a few pA, the
+zero-current state that the precharge leaves. The first version solved the string at DC, landed on a false
+VRES of -0.50 V and saved none of the error currents; it now starts from a supply ramp.
+
+## Offset: not equal in both ranges
+Vos is 4.5 mV higher in the high range at tt (6.5 mV at ss_cold, 1.5 mV at ff_hot), which moves the range
+ratio by about -1%. The plan assumed it equal (DR-2). At ff, 70 C the array's drain junctions leak about 50 pA,
+which lowers Vos by about 2.4 mV there only. A maximum step of 0.5 us settled one run at 24.7 kHz instead of
+29.1 kHz, so every bench keeps it at 0.2 us or less.
