@@ -82,7 +82,7 @@ def deck_text(code, temp, ft, env, state=None):
     start = RESUME.format(vdd="{vdd}", state=state) if state else RAMP
     return DECK.format(code=code, ft=ft, temp=f"{temp:g}", kit=KIT_TC, header=env["SIGNOFF_HEADER"],
                        netlist=env["SIGNOFF_NETLIST"], root=ROOT, kit_cells=KIT_CELLS, start=start, uic="uic" if state else "",
-                       settle="0.4m" if state else "2m", stop="0.8m" if state else "2.5m")
+                       settle="0.4m" if state else "2m", stop="0.9m" if state else "2.6m")
 
 
 def simulate(folder, code, temp, ft, env, state=None):
