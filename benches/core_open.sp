@@ -1,6 +1,7 @@
 DRATO loop broken at PG: the second stage's current minus the diode's, PG swept from VDD down
 
 .include ../cells/drato_core.spice
+.include ../cells/drato_comp.spice
 .include ../cells/drato_res.spice
 .include ../cells/drato_ring.spice
 .include drive.inc
@@ -13,7 +14,8 @@ xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=10 ft=25
 .param rng=0
 vrangen rangen 0 pwl(0 0 10u {vdd*(1-rng)})
 xrange rangen 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
-xcore vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 drato_core
+xcore vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 inr inf o1 dl drato_core
+xcomp vdd 0 vres vring inr inf o1 dl drato_comp
 xres vdd 0 vres range ft5 ft4 ft3 ft2 ft1 ft0 drato_res
 xring vdd 0 vring range out outb drato_ring
 cout out 0 4f
@@ -23,7 +25,8 @@ coutb outb 0 4f
 * and VRING at each step, give the current that the second stage would draw at that PG (at DC)
 vddb vddb 0 {vdd}
 xcodesb vddb 0 tcb4 tcb3 tcb2 tcb1 tcb0 ftb5 ftb4 ftb3 ftb2 ftb1 ftb0 drato_codes tc=10 ft=25
-xota vddb 0 vresb vringb pgb tcb4 tcb3 tcb2 tcb1 tcb0 drato_core
+xota vddb 0 vresb vringb pgb tcb4 tcb3 tcb2 tcb1 tcb0 inrb infb o1b dlb drato_core
+xcompb vddb 0 vresb vringb inrb infb o1b dlb drato_comp
 vresb vresb 0 0.4
 vringb vringb 0 0.5
 vpgb pgb 0 0.9

@@ -1,6 +1,7 @@
 DRATO OTA offset at every TC code, PG held at its working point
 
 .include ../cells/drato_core.spice
+.include ../cells/drato_comp.spice
 .include drive.inc
 
 * working point of the low range at tt, 27 C, 1.8 V, TC 10, FT 25 (whole loop: VRES 0.4185 V, PG 0.892 V)
@@ -15,7 +16,8 @@ vpg pg 0 {vdd-vsg_op}
 
 * TC pins through kit inverters; FT pins drive nothing here
 xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=10 ft=25
-xdut vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 drato_core
+xdut vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 inr inf o1 dl drato_core
+xcomp vdd 0 vres vring inr inf o1 dl drato_comp
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 DRATO power, high range, level shifter on its own supply
 
 .include ../cells/drato_core.spice
+.include ../cells/drato_comp.spice
 .include ../cells/drato_res.spice
 .include ../cells/drato_start.spice
 .include ../cells/drato_ring.spice
@@ -15,7 +16,8 @@ vload vddl 0 pwl(0 0 10u {vdd})
 xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=10 ft=25
 xrange 0 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 
-xcore vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 drato_core
+xcore vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 inr inf o1 dl drato_core
+xcomp vdd 0 vres vring inr inf o1 dl drato_comp
 xres vdd 0 vres range ft5 ft4 ft3 ft2 ft1 ft0 drato_res
 xstart vdd 0 pg drato_start
 xring vdd 0 vring range out outb drato_ring

@@ -21,23 +21,7 @@ xn g tc inf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42
 xp g tc ts ts sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in the pair's well; holds an off unit at VGS = 0
 .ends drato_core_sw
 
-* Precharge of o1 on a supply ramp. o1 is charged only by the OTA's nA output, and 17 pF x 0.42 V
-* would take 5 ms from 0 V. While PS is high, xcm couples the compensation node oc to VDD, so oc and
-* o1 sit at 0.27 x VDD after a ramp. The VRING-side current (mirrored from dl) pulls PS down once the
-* OTA works; then xcm sits from VDD to VSS and oc no longer sees the supply.
-.subckt drato_core_pre vdd vss oc dl
-xcm vdd pm sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ 6.5 pF: 0.27 of oc's 24 pF
-xs1 oc ps pm vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the ramp's 1 uA; long: off, it leaks < 1 pA from oc
-xs2 pm psb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pm at VSS after start
-xip psb ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: small crowbar while PS falls
-xin psb ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: small crowbar while PS falls
-xcp vdd ps sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: PS at 0.8 x VDD on a ramp
-xpd ps dl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ load unit: the VRING-side current ends the precharge
-cw_ps ps vss 2f
-cw_pm pm vss 5f
-.ends drato_core_pre
-
-.subckt drato_core VDD VSS VRES VRING PG TC4 TC3 TC2 TC1 TC0
+.subckt drato_core VDD VSS VRES VRING PG TC4 TC3 TC2 TC1 TC0 INR INF O1 DL
 * mirror: diode Md one unit, M1 = M2 = 4 units (k = 4), OTA tail one unit
 xmd PG PG VDD drato_core_mu $ diode: branch current is 4 x its current
 xm1_0 VRES PG VDD drato_core_mu $ M1, unit 1 of 4
@@ -52,84 +36,58 @@ xmt ts PG VDD drato_core_mu $ tail, I/4: the OTA's bias follows the branch curre
 
 * input pair, one n-well on the common source ts: VRES side one unit; VRING side a base unit and
 * 1, 2, 4, 8, 16 switched units, so Vos = n*UT*ln(1 + TC)
-xpa o1 inr ts drato_core_iu $ VRES side
-xpb dl inf ts drato_core_iu $ VRING side, base unit
-xa0_0 dl g0 ts drato_core_iu $ TC0, unit 1 of 1
-xa1_0 dl g1 ts drato_core_iu $ TC1, unit 1 of 2
-xa1_1 dl g1 ts drato_core_iu $ TC1, unit 2 of 2
-xa2_0 dl g2 ts drato_core_iu $ TC2, unit 1 of 4
-xa2_1 dl g2 ts drato_core_iu $ TC2, unit 2 of 4
-xa2_2 dl g2 ts drato_core_iu $ TC2, unit 3 of 4
-xa2_3 dl g2 ts drato_core_iu $ TC2, unit 4 of 4
-xa3_0 dl g3 ts drato_core_iu $ TC3, unit 1 of 8
-xa3_1 dl g3 ts drato_core_iu $ TC3, unit 2 of 8
-xa3_2 dl g3 ts drato_core_iu $ TC3, unit 3 of 8
-xa3_3 dl g3 ts drato_core_iu $ TC3, unit 4 of 8
-xa3_4 dl g3 ts drato_core_iu $ TC3, unit 5 of 8
-xa3_5 dl g3 ts drato_core_iu $ TC3, unit 6 of 8
-xa3_6 dl g3 ts drato_core_iu $ TC3, unit 7 of 8
-xa3_7 dl g3 ts drato_core_iu $ TC3, unit 8 of 8
-xa4_0 dl g4 ts drato_core_iu $ TC4, unit 1 of 16
-xa4_1 dl g4 ts drato_core_iu $ TC4, unit 2 of 16
-xa4_2 dl g4 ts drato_core_iu $ TC4, unit 3 of 16
-xa4_3 dl g4 ts drato_core_iu $ TC4, unit 4 of 16
-xa4_4 dl g4 ts drato_core_iu $ TC4, unit 5 of 16
-xa4_5 dl g4 ts drato_core_iu $ TC4, unit 6 of 16
-xa4_6 dl g4 ts drato_core_iu $ TC4, unit 7 of 16
-xa4_7 dl g4 ts drato_core_iu $ TC4, unit 8 of 16
-xa4_8 dl g4 ts drato_core_iu $ TC4, unit 9 of 16
-xa4_9 dl g4 ts drato_core_iu $ TC4, unit 10 of 16
-xa4_10 dl g4 ts drato_core_iu $ TC4, unit 11 of 16
-xa4_11 dl g4 ts drato_core_iu $ TC4, unit 12 of 16
-xa4_12 dl g4 ts drato_core_iu $ TC4, unit 13 of 16
-xa4_13 dl g4 ts drato_core_iu $ TC4, unit 14 of 16
-xa4_14 dl g4 ts drato_core_iu $ TC4, unit 15 of 16
-xa4_15 dl g4 ts drato_core_iu $ TC4, unit 16 of 16
-xs0 g0 TC0 inf ts VSS drato_core_sw $ TC0 gate switches
-xs1 g1 TC1 inf ts VSS drato_core_sw $ TC1 gate switches
-xs2 g2 TC2 inf ts VSS drato_core_sw $ TC2 gate switches
-xs3 g3 TC3 inf ts VSS drato_core_sw $ TC3 gate switches
-xs4 g4 TC4 inf ts VSS drato_core_sw $ TC4 gate switches
+xpa O1 INR ts drato_core_iu $ VRES side
+xpb DL INF ts drato_core_iu $ VRING side, base unit
+xa0_0 DL g0 ts drato_core_iu $ TC0, unit 1 of 1
+xa1_0 DL g1 ts drato_core_iu $ TC1, unit 1 of 2
+xa1_1 DL g1 ts drato_core_iu $ TC1, unit 2 of 2
+xa2_0 DL g2 ts drato_core_iu $ TC2, unit 1 of 4
+xa2_1 DL g2 ts drato_core_iu $ TC2, unit 2 of 4
+xa2_2 DL g2 ts drato_core_iu $ TC2, unit 3 of 4
+xa2_3 DL g2 ts drato_core_iu $ TC2, unit 4 of 4
+xa3_0 DL g3 ts drato_core_iu $ TC3, unit 1 of 8
+xa3_1 DL g3 ts drato_core_iu $ TC3, unit 2 of 8
+xa3_2 DL g3 ts drato_core_iu $ TC3, unit 3 of 8
+xa3_3 DL g3 ts drato_core_iu $ TC3, unit 4 of 8
+xa3_4 DL g3 ts drato_core_iu $ TC3, unit 5 of 8
+xa3_5 DL g3 ts drato_core_iu $ TC3, unit 6 of 8
+xa3_6 DL g3 ts drato_core_iu $ TC3, unit 7 of 8
+xa3_7 DL g3 ts drato_core_iu $ TC3, unit 8 of 8
+xa4_0 DL g4 ts drato_core_iu $ TC4, unit 1 of 16
+xa4_1 DL g4 ts drato_core_iu $ TC4, unit 2 of 16
+xa4_2 DL g4 ts drato_core_iu $ TC4, unit 3 of 16
+xa4_3 DL g4 ts drato_core_iu $ TC4, unit 4 of 16
+xa4_4 DL g4 ts drato_core_iu $ TC4, unit 5 of 16
+xa4_5 DL g4 ts drato_core_iu $ TC4, unit 6 of 16
+xa4_6 DL g4 ts drato_core_iu $ TC4, unit 7 of 16
+xa4_7 DL g4 ts drato_core_iu $ TC4, unit 8 of 16
+xa4_8 DL g4 ts drato_core_iu $ TC4, unit 9 of 16
+xa4_9 DL g4 ts drato_core_iu $ TC4, unit 10 of 16
+xa4_10 DL g4 ts drato_core_iu $ TC4, unit 11 of 16
+xa4_11 DL g4 ts drato_core_iu $ TC4, unit 12 of 16
+xa4_12 DL g4 ts drato_core_iu $ TC4, unit 13 of 16
+xa4_13 DL g4 ts drato_core_iu $ TC4, unit 14 of 16
+xa4_14 DL g4 ts drato_core_iu $ TC4, unit 15 of 16
+xa4_15 DL g4 ts drato_core_iu $ TC4, unit 16 of 16
+xs0 g0 TC0 INF ts VSS drato_core_sw $ TC0 gate switches
+xs1 g1 TC1 INF ts VSS drato_core_sw $ TC1 gate switches
+xs2 g2 TC2 INF ts VSS drato_core_sw $ TC2 gate switches
+xs3 g3 TC3 INF ts VSS drato_core_sw $ TC3 gate switches
+xs4 g4 TC4 INF ts VSS drato_core_sw $ TC4 gate switches
 
-* load mirror: diode on the VRING side, output o1 on the VRES side
-xnl1 dl dl VSS drato_core_lu $ diode
-xnl2 o1 dl VSS drato_core_lu $ output
+* load mirror: diode on the VRING side, output O1 on the VRES side
+xnl1 DL DL VSS drato_core_lu $ diode
+xnl2 O1 DL VSS drato_core_lu $ output
 
 * second stage: two load units sink the tail current, the diode's current, at balance
-xn2a PG o1 VSS drato_core_lu $ half of the second stage
-xn2b PG o1 VSS drato_core_lu $ other half
-
-* dominant pole on o1: 17 pF of MOS capacitors behind 1.9 MOhm, whose zero (5 kHz) takes back
-* the phase of VRING's pole (ring resistance 7 MOhm, 4 pF): 2.3 kHz crossover, 85 deg margin at tt
-xrz o1 oc VSS sky130_fd_pr__res_xhigh_po_0p35 l=260 $ 1.9 MOhm
-xcs0 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs1 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs2 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs3 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs4 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs5 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs6 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs7 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs8 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs9 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs10 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs11 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xpre VDD VSS oc dl drato_core_pre $ o1 near its working level after a supply ramp
-
-* ripple filters at the input gates, equal on both sides (200 kHz)
-xrr VRES inr VSS sky130_fd_pr__res_xhigh_po_0p35 l=680 $ 5 MOhm, isolates VRES's pole from the cap
-xrg VRING inf VSS sky130_fd_pr__res_xhigh_po_0p35 l=680 $ 5 MOhm
-xcr inr VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
-xcg inf VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
+xn2a PG O1 VSS drato_core_lu $ half of the second stage
+xn2b PG O1 VSS drato_core_lu $ other half
 
 * wire estimates
 cw_pg PG VSS 10f
 cw_ts ts VSS 10f
-cw_o1 o1 VSS 3f
-cw_oc oc VSS 5f
-cw_dl dl VSS 5f
-cw_inr inr VSS 3f
-cw_inf inf VSS 5f
+cw_o1 O1 VSS 3f
+cw_dl DL VSS 5f
 cw_vres VRES VSS 5f
 cw_vring VRING VSS 5f
 .ends drato_core

@@ -1,0 +1,47 @@
+* DRATO core compensation, precharge and input ripple filters
+
+* Precharge of o1 on a supply ramp. o1 is charged only by the OTA's nA output, and 17 pF x 0.42 V
+* would take 5 ms from 0 V. While PS is high, xcm couples the compensation node oc to VDD, so oc and
+* o1 sit at 0.27 x VDD after a ramp. The VRING-side current (mirrored from dl) pulls PS down once the
+* OTA works; then xcm sits from VDD to VSS and oc no longer sees the supply.
+.subckt drato_comp_pre vdd vss oc dl
+xcm vdd pm sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ 6.5 pF: 0.27 of oc's 24 pF
+xs1 oc ps pm vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the ramp's 1 uA; long: off, it leaks < 1 pA from oc
+xs2 pm psb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pm at VSS after start
+xip psb ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: small crowbar while PS falls
+xin psb ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: small crowbar while PS falls
+xcp vdd ps sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: PS at 0.8 x VDD on a ramp
+xpd ps dl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ load unit: the VRING-side current ends the precharge
+cw_ps ps vss 2f
+cw_pm pm vss 5f
+.ends drato_comp_pre
+
+.subckt drato_comp VDD VSS VRES VRING INR INF O1 DL
+* dominant pole on o1: 17 pF of MOS capacitors behind 1.9 MOhm, whose zero (5 kHz) takes back
+* the phase of VRING's pole (ring resistance 7 MOhm, 4 pF): 2.3 kHz crossover, 85 deg margin at tt
+xrz O1 oc VSS sky130_fd_pr__res_xhigh_po_0p35 l=260 $ 1.9 MOhm
+xcs0 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xcs1 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xcs2 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xcs3 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xcs4 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xcs5 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xcs6 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xcs7 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xcs8 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xcs9 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xcs10 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xcs11 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
+xpre VDD VSS oc DL drato_comp_pre $ O1 near its working level after a supply ramp
+
+* ripple filters at the input gates, equal on both sides (200 kHz)
+xrr VRES INR VSS sky130_fd_pr__res_xhigh_po_0p35 l=680 $ 5 MOhm, isolates VRES's pole from the cap
+xrg VRING INF VSS sky130_fd_pr__res_xhigh_po_0p35 l=680 $ 5 MOhm
+xcr INR VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
+xcg INF VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
+
+* wire estimates
+cw_oc oc VSS 5f
+cw_inr INR VSS 3f
+cw_inf INF VSS 5f
+.ends drato_comp
