@@ -1,4 +1,4 @@
-* DRATO bench drivers and load
+* DRATO bench drivers, load and harness
 
 * Code pins: each pin is driven by a kit inverter on VDD whose input is the complement of its bit
 .subckt drato_codes vdd vss tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 tc=10 ft=25
@@ -31,3 +31,10 @@ xft0 ft0n vss vss vdd vdd ft0 sky130_fd_sc_hd__inv_1
 xff clk vss vss vss vddl vddl q sky130_fd_sc_hd__dfxtp_1
 cwire clk vss 20f
 .ends drato_clk_load
+
+* Whole-circuit harness: code drivers, the IP and its clock load; the bench brings the supplies and RANGE
+.subckt drato_bench vdd vddl range clk tc=10 ft=25
+xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc={tc} ft={ft}
+xdut vdd 0 range tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 clk drato_top
+xload clk vddl 0 drato_clk_load
+.ends drato_bench

@@ -107,6 +107,27 @@ def search_tc(measure, lo=0, hi=31, drift_temps=DRIFT_TEMPS):
     return result
 
 
+LOG_LAW = (math.log1p, math.expm1)          # offset n*UT*ln(1 + code): D linear in ln(1 + code)
+LINEAR_LAW = (float, float)                 # equal offset steps: D linear in the code
+
+
+def crossing_code(d, law=LINEAR_LAW, lo=0, hi=31):
+    """(code, railed) from D = F(0 C) - F(70 C) at two probe codes, D taken as linear in law[0](code)
+    (law[1] is its inverse). The crossing is rounded to the nearest code; a crossing outside lo..hi is
+    railed at that end, and railed is then that code (else None)."""
+    if len(d) != 2:
+        raise SearchError("two probe codes are needed")
+    (c1, d1), (c2, d2) = sorted(d.items())
+    if d1 == d2:
+        raise SearchError(f"F(0) - F(70) is the same at codes {c1} and {c2}: the code does not act")
+    forward, inverse = law
+    u1, u2 = forward(c1), forward(c2)
+    wanted = inverse(u1 - d1 * (u2 - u1) / (d2 - d1))
+    code = min(max(round(wanted), lo), hi)
+    railed = None if lo - 0.5 <= wanted <= hi + 0.5 else code
+    return code, railed
+
+
 def interpolate_tc(measure, probes=(6, 14), lo=0, hi=31, drift_temps=DRIFT_TEMPS):
     """The code from two probe codes: D = F(0 C) - F(70 C) taken as linear in ln(1 + code), since the
     structural offset is n*UT*ln(1 + code). The crossing is rounded to the nearest code; a crossing
@@ -122,14 +143,10 @@ def interpolate_tc(measure, probes=(6, 14), lo=0, hi=31, drift_temps=DRIFT_TEMPS
     f, points = _cached(measure)
 
     d = {code: f(code, COLD) - f(code, HOT) for code in probes}
-    (c1, d1), (c2, d2) = sorted(d.items())
-    if d1 == d2:
-        raise SearchError(f"F(0) - F(70) is the same at codes {c1} and {c2}: the code does not act", points)
-    u1, u2 = math.log1p(c1), math.log1p(c2)
-    u = u1 - d1 * (u2 - u1) / (d2 - d1)
-    wanted = math.expm1(u)
-    code = min(max(round(wanted), lo), hi)
-    railed = None if lo - 0.5 <= wanted <= hi + 0.5 else code
+    try:
+        code, railed = crossing_code(d, LOG_LAW, lo, hi)
+    except SearchError as error:
+        raise SearchError(str(error), points) from None
     result = Result(code, railed, points, 0, len(points), dict(d))
     if drift_temps and railed is None:
         result.drift_points = [(float(t), f(code, t)) for t in drift_temps]

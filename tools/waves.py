@@ -224,6 +224,25 @@ def box_drift_ppm(pairs):
     return (f.max() - f.min()) / f.mean() / (temp.max() - temp.min()) * 1e6
 
 
+def settled_frequency(rises, periods=10, tol_ppm=100.0, after=0.0):
+    """(F, t_settled) from rising clock crossings: the first two consecutive windows of `periods`
+    periods, starting at a crossing after `after`, whose frequencies agree within tol_ppm. F is the
+    later window's; t_settled is where the earlier one starts. WaveError if no two windows agree."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise WaveError("crossing times must be finite and rising")
+    if periods < 1 or not tol_ppm > 0:
+        raise WaveError("a window needs one period or more and a positive tolerance")
+    first = int(np.searchsorted(rises, after, side="left"))
+    for i in range(first, len(rises) - 2 * periods):
+        f_early = periods / (rises[i + periods] - rises[i])
+        f_late = periods / (rises[i + 2 * periods] - rises[i + periods])
+        if abs(f_late - f_early) <= tol_ppm * 1e-6 * f_early:
+            return f_late, rises[i]
+    raise WaveError(f"no two consecutive {periods}-period windows agree within {tol_ppm:g} ppm "
+                    f"among {max(len(rises) - first, 0)} crossings after {after:g} s")
+
+
 # Benches
 
 def control_edges(t, v, threshold):

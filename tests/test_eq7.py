@@ -1,0 +1,122 @@
+"""Design calculation of eq. 7 on rings and offsets with known answers."""
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+import eq7  # noqa: E402
+from eq7 import Eq7Error, Ring, RingPoint  # noqa: E402
+
+CEQ = 0.5e-12
+
+
+def fake_ring(ceq=CEQ, temps=(0.0, 35.0, 70.0), slope_per_k=0.0, vstep=0.01):
+    """A ring with F = 32 kHz exp((V - 0.5) / 30 mV) (1 + slope T) and a charge per cycle of Ceq V."""
+    points = []
+    for temp in temps:
+        for k in range(21):
+            v = 0.40 + vstep * k
+            f = 32e3 * math.exp((v - 0.5) / 0.03) * (1 + slope_per_k * temp)
+            points.append(RingPoint(temp, v, f, ceq * f * v))
+    return Ring(points)
+
+
+def test_resistance_follows_the_kit_coefficients():
+    print("checking R(T) at 25 and 70 C")
+    assert eq7.resistance(50e6, 25.0) == pytest.approx(50e6)
+    # 1 - 2.47e-3 * 45 + 2.7e-6 * 45^2
+    assert eq7.resistance(50e6, 70.0) == pytest.approx(50e6 * 0.8943175, rel=1e-9)
+    assert eq7.resistance(50e6, 70.0, 2300.0) < eq7.resistance(50e6, 70.0, 1700.0)
+
+
+def test_no_offset_gives_one_over_rc():
+    print("checking F = 1 / (R Ceq) with Vos = 0")
+    ring = fake_ring()
+    r = 50e6
+    v, f = eq7.operating_point(ring, r, 0.0, 35.0)
+    assert f == pytest.approx(1 / (r * CEQ), rel=1e-3)
+    assert 0.40 < v < 0.60
+
+
+def test_eq7_holds_at_the_working_point():
+    print("checking F = (1 - Vos/VRING) / (R Ceq) with an offset")
+    ring = fake_ring()
+    r, vos = 40e6, 0.1
+    v, f = eq7.operating_point(ring, r, vos, 35.0)
+    ceq = ring.current(v, 35.0) / (f * v)
+    assert f == pytest.approx((1 - vos / v) / (r * ceq), rel=1e-6)
+    assert f == pytest.approx((1 - vos / v) / (r * CEQ), rel=1e-3)
+
+
+def test_resistor_alone_makes_frequency_rise_with_temperature():
+    print("checking the sign and size of F(0) - F(70) without offset")
+    ring = fake_ring()
+    p = eq7.predict(ring, 50e6, 0.0, 27.0, 2000.0, 0)
+    by_temp = {t: f for t, f, _ in p.points}
+    assert p.d_hz < 0
+    assert by_temp[70.0] / by_temp[0.0] == pytest.approx(eq7.resistance(1, 0.0) / eq7.resistance(1, 70.0), rel=1e-3)
+    # a slope of 2.47e-3/K over 70 K is about 2500 ppm/C of box
+    assert 2000 < p.drift_ppm < 3200
+
+
+def test_ptat_offset_cancels_the_slope_and_the_code_is_chosen_either_way():
+    print("checking the chosen code in a rising and a falling Vos table")
+    ring = fake_ring()
+    table = [0.05 + 0.006 * code for code in range(32)]
+    best, d = eq7.best_code(ring, 50e6, table, 27.0, 2000.0)
+    finite = [c for c in d if math.isfinite(d[c])]
+    assert min(abs(d[c]) for c in finite) == pytest.approx(abs(d[best.code]))
+    assert d[min(finite)] < 0 < d[max(finite)]
+    assert best.drift_ppm < 200
+    reversed_best, _ = eq7.best_code(ring, 50e6, table[::-1], 27.0, 2000.0)
+    assert table[::-1][reversed_best.code] == pytest.approx(table[best.code])
+    continuous = eq7.best_continuous(ring, 50e6, table[0], table[-1], 27.0, 2000.0)
+    assert continuous is not None
+    assert continuous[1].drift_ppm <= best.drift_ppm + 1e-9
+
+
+def test_ptat_offset():
+    print("checking the PTAT scaling of Vos")
+    assert eq7.vos_at(0.1, 27.0, 27.0) == pytest.approx(0.1)
+    assert eq7.vos_at(0.1, 70.0, 0.0) == pytest.approx(0.1 * 343.15 / 273.15)
+
+
+def test_reads_the_benches_logs():
+    print("reading the ring and offset cases")
+    ring = eq7.read_ring((CASES / "eq7_ring.txt").read_text())
+    assert sorted(ring.table) == [0.0, 27.0, 70.0]
+    assert ring.frequency(0.5, 27.0) == pytest.approx(31319.6, rel=1e-9)
+    assert ring.current(0.45, 70.0) == pytest.approx(8.98603e-9, rel=1e-9)
+    vos = eq7.read_offset((CASES / "eq7_offset.txt").read_text())
+    assert len(vos) == 32 and vos[10] == pytest.approx(0.08411113)
+
+
+@pytest.mark.parametrize("name, reader", [
+    ("eq7_ring_garbled.txt", eq7.read_ring),
+    ("eq7_offset_short.txt", eq7.read_offset),
+    ("waves_garbled.txt", eq7.read_ring),
+    ("waves_garbled.txt", eq7.read_offset),
+])
+def test_garbled_or_missing_input_fails(name, reader):
+    print(f"checking that {name} is refused")
+    with pytest.raises(Eq7Error):
+        reader((CASES / name).read_text())
+
+
+def test_one_temperature_is_refused():
+    with pytest.raises(Eq7Error):
+        Ring([RingPoint(27.0, 0.4, 1e3, 1e-9), RingPoint(27.0, 0.5, 2e3, 2e-9)])
+
+
+def test_no_working_point_fails():
+    ring = fake_ring()
+    with pytest.raises(Eq7Error):
+        eq7.operating_point(ring, 1e3, 0.0, 27.0)
+
+
+def test_cli_fails_on_a_missing_file(tmp_path):
+    assert eq7.main(["--ring", str(tmp_path / "none.log"), "--offset", str(CASES / "eq7_offset.txt"), "--r-mohm", "50"]) == 1

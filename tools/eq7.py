@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+"""Design calculation: eq. 7 of the reference paper from block runs
+
+    F = (1 - Vos/VRING) / (R * Ceq)
+
+The loop holds VRING = VRES + Vos and one current I = VRES / R in both branches. The ring alone gives
+I_ring(VRING, T) and F_ring(VRING, T) at a few VRING and temperatures, so at each temperature VRING is
+the root of I_ring(VRING, T) = (VRING - Vos) / R(T), and F = F_ring(VRING, T) = I / (Ceq * VRING).
+R(T) carries the kit's body coefficient of res_xhigh_po (tc1 as its expression of sheet resistance,
+tc2, tnom 25 C). Vos(TC, T) is the offset bench's table at the corner's temperature, taken as PTAT.
+
+Usage:
+  python3 tools/eq7.py --ring RING_LOG --offset OFFSET_LOG --r-mohm 49.7 [--res high] [--offset-temp 27]
+"""
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import box_drift_ppm  # noqa: E402
+
+KELVIN = 273.15
+TNOM = 25.0
+TC2 = 2.7e-6
+SHEET = {"typical": 2000.0, "high": 2300.0, "low": 1700.0}
+COLD, HOT = 0.0, 70.0
+DRIFT_TEMPS = (0.0, 17.5, 35.0, 52.5, 70.0)
+
+
+class Eq7Error(ValueError):
+    pass
+
+
+# Resistor
+
+def tc1(sheet_ohm):
+    """The kit's body tc1 of res_xhigh_po at a sheet resistance, per K."""
+    return -1.47e-3 - 5e-7 * sheet_ohm
+
+
+def resistance(r_nom, temp, sheet_ohm=SHEET["typical"]):
+    """R at temp (C) from its value r_nom at TNOM, with the kit's body tc1 and tc2."""
+    dt = temp - TNOM
+    return r_nom * (1 + tc1(sheet_ohm) * dt + TC2 * dt * dt)
+
+
+# Ring
+
+@dataclass
+class RingPoint:
+    temp: float
+    vring: float
+    f_hz: float
+    i_a: float
+
+
+class Ring:
+    """I_ring and F_ring of the ring alone, interpolated: ln I and ln F piecewise linear in VRING,
+    then Lagrange in temperature over the temperatures run (quadratic for three)."""
+
+    def __init__(self, points):
+        self.table = {}
+        for p in points:
+            if not (p.f_hz > 0 and p.i_a > 0 and math.isfinite(p.vring)):
+                raise Eq7Error(f"ring point at {p.temp} C, {p.vring} V is not a frequency and current")
+            self.table.setdefault(float(p.temp), []).append(p)
+        if len(self.table) < 2:
+            raise Eq7Error("the ring table needs two temperatures or more")
+        for temp, rows in self.table.items():
+            rows.sort(key=lambda p: p.vring)
+            if len(rows) < 2 or len({p.vring for p in rows}) != len(rows):
+                raise Eq7Error(f"the ring table needs two distinct VRING points at {temp} C")
+        vmins = [rows[0].vring for rows in self.table.values()]
+        vmaxs = [rows[-1].vring for rows in self.table.values()]
+        self.vmin, self.vmax = max(vmins), min(vmaxs)
+
+    @staticmethod
+    def _along_v(rows, vring, attr):
+        for a, b in zip(rows, rows[1:]):
+            if vring <= b.vring or b is rows[-1]:
+                ya, yb = math.log(getattr(a, attr)), math.log(getattr(b, attr))
+                return ya + (yb - ya) * (vring - a.vring) / (b.vring - a.vring)
+        raise AssertionError
+
+    def _log(self, vring, temp, attr):
+        temps = sorted(self.table)
+        values = [self._along_v(self.table[t], vring, attr) for t in temps]
+        total = 0.0
+        for i, ti in enumerate(temps):
+            weight = 1.0
+            for j, tj in enumerate(temps):
+                if j != i:
+                    weight *= (temp - tj) / (ti - tj)
+            total += weight * values[i]
+        return total
+
+    def current(self, vring, temp):
+        return math.exp(self._log(vring, temp, "i_a"))
+
+    def frequency(self, vring, temp):
+        return math.exp(self._log(vring, temp, "f_hz"))
+
+
+def read_ring(text):
+    """Ring points from the ring bench's lines `ring t=T vring=V f_khz=F i_na=I ...`."""
+    pattern = re.compile(r"^ring t=(\S+) vring=(\S+) f_khz=(\S+) i_na=(\S+)", re.M)
+    points = []
+    for found in pattern.finditer(text):
+        try:
+            temp, vring, f_khz, i_na = map(float, found.groups())
+        except ValueError:
+            raise Eq7Error(f"garbled ring line: {found.group(0)}") from None
+        points.append(RingPoint(temp, vring, f_khz * 1e3, i_na * 1e-9))
+    if not points:
+        raise Eq7Error("no ring lines found")
+    return Ring(points)
+
+
+def read_offset(text):
+    """Vos in volts at codes 0..31 from the offset bench's printed `vos` table."""
+    block = re.search(r"Index\s+vos\s*\n-+\n((?:\d+\s+\S+\s*\n)+)", text)
+    if not block:
+        raise Eq7Error("no vos table found")
+    rows = [line.split() for line in block.group(1).splitlines() if line.strip()]
+    try:
+        vos = [float(value) for _, value in rows]
+    except ValueError:
+        raise Eq7Error("garbled vos table") from None
+    if [int(index) for index, _ in rows] != list(range(len(rows))) or len(vos) != 32:
+        raise Eq7Error(f"the vos table must hold codes 0 to 31, found {len(vos)} rows")
+    return vos
+
+
+# Loop
+
+def vos_at(vos_ref, temp, temp_ref):
+    """A PTAT offset, known at temp_ref, at temp."""
+    return vos_ref * (temp + KELVIN) / (temp_ref + KELVIN)
+
+
+def operating_point(ring, r_ohm, vos, temp, steps=60, reach=0.03):
+    """(VRING, F) where the ring draws the string's current (VRING - Vos) / R. The ring's table is
+    extrapolated by at most reach (V) beyond its VRING points."""
+    def error(v):
+        return ring.current(v, temp) - (v - vos) / r_ohm
+
+    lo, hi = ring.vmin - reach, ring.vmax + reach
+    if error(lo) * error(hi) > 0:
+        raise Eq7Error(f"no working point in VRING {lo}..{hi} V at {temp} C, Vos {vos * 1e3:.1f} mV, R {r_ohm / 1e6:.2f} MOhm")
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        if error(lo) * error(mid) <= 0:
+            hi = mid
+        else:
+            lo = mid
+    v = 0.5 * (lo + hi)
+    return v, ring.frequency(v, temp)
+
+
+@dataclass
+class Prediction:
+    code: float
+    points: list            # (temp, F, VRING)
+    drift_ppm: float
+    d_hz: float             # F(COLD) - F(HOT)
+
+
+def predict(ring, r_nom, vos_ref, temp_ref, sheet_ohm, code, temps=DRIFT_TEMPS):
+    """F and VRING at temps for one offset (vos_ref at temp_ref), and its box drift."""
+    points = []
+    for temp in temps:
+        v, f = operating_point(ring, resistance(r_nom, temp, sheet_ohm), vos_at(vos_ref, temp, temp_ref), temp)
+        points.append((temp, f, v))
+    by_temp = {t: f for t, f, _ in points}
+    d = by_temp.get(COLD, math.nan) - by_temp.get(HOT, math.nan)
+    return Prediction(code, points, box_drift_ppm([(t, f) for t, f, _ in points]), d)
+
+
+def best_code(ring, r_nom, vos_table, temp_ref, sheet_ohm):
+    """The code whose F(0) - F(70) is nearest zero, as the drift bench chooses it, with its prediction,
+    and F(0) - F(70) at every code (NaN where the working point leaves the ring table)."""
+    d = {}
+    for code, vos in enumerate(vos_table):
+        try:
+            d[code] = predict(ring, r_nom, vos, temp_ref, sheet_ohm, code, (COLD, HOT)).d_hz
+        except Eq7Error:
+            d[code] = math.nan
+    reached = [c for c in d if math.isfinite(d[c])]
+    if not reached:
+        raise Eq7Error("no code has a working point at both 0 and 70 C inside the ring table")
+    code = min(reached, key=lambda c: abs(d[c]))
+    return predict(ring, r_nom, vos_table[code], temp_ref, sheet_ohm, code), d
+
+
+def best_continuous(ring, r_nom, vos_lo, vos_hi, temp_ref, sheet_ohm, steps=50):
+    """(Vos, prediction) for the continuous offset in vos_lo..vos_hi whose F(0) = F(70); None if none."""
+    def d(vos):
+        return predict(ring, r_nom, vos, temp_ref, sheet_ohm, math.nan, (COLD, HOT)).d_hz
+
+    lo, hi = vos_lo, vos_hi
+    try:
+        if d(lo) * d(hi) > 0:
+            return None
+    except Eq7Error:
+        return None
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        if d(lo) * d(mid) <= 0:
+            hi = mid
+        else:
+            lo = mid
+    vos = 0.5 * (lo + hi)
+    return vos, predict(ring, r_nom, vos, temp_ref, sheet_ohm, math.nan)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--ring", required=True, help="log of the ring-alone bench")
+    parser.add_argument("--offset", required=True, help="log of the offset bench (one run, no mismatch)")
+    parser.add_argument("--r-mohm", type=float, required=True, help="string resistance at 25 C, MOhm")
+    parser.add_argument("--res", choices=sorted(SHEET), default="typical", help="passive corner of the resistor")
+    parser.add_argument("--offset-temp", type=float, default=27.0, help="temperature of the offset run, C")
+    args = parser.parse_args(argv)
+    try:
+        ring = read_ring(Path(args.ring).read_text())
+        vos = read_offset(Path(args.offset).read_text())
+        sheet = SHEET[args.res]
+        r_nom = args.r_mohm * 1e6
+        print(f"eq7: ring VRING {ring.vmin}..{ring.vmax} V at {sorted(ring.table)} C; R {args.r_mohm} MOhm, {args.res}\n", flush=True)
+        result, d = best_code(ring, r_nom, vos, args.offset_temp, sheet)
+        for code in sorted(d):
+            print(f"code {code:2d}: Vos {vos[code] * 1e3:7.2f} mV, F(0) - F(70) = {d[code]:9.1f} Hz")
+        for temp, f, v in result.points:
+            print(f"f_{temp:g}c_hz = {f:.3f}   (VRING {v:.4f} V)")
+        print(f"tc_code = {result.code}")
+        print(f"drift_ppm_c = {result.drift_ppm:.2f}")
+        ideal = best_continuous(ring, r_nom, min(vos), max(vos), args.offset_temp, sheet)
+        if ideal is None:
+            print("continuous offset: none between codes 0 and 31 gives F(0) = F(70)")
+        else:
+            vos_ideal, prediction = ideal
+            print(f"continuous offset {vos_ideal * 1e3:.2f} mV at {args.offset_temp:g} C: drift {prediction.drift_ppm:.2f} ppm/C")
+    except (OSError, Eq7Error) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
