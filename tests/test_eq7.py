@@ -97,6 +97,7 @@ def test_reads_the_benches_logs():
 
 @pytest.mark.parametrize("name, reader", [
     ("eq7_ring_garbled.txt", eq7.read_ring),
+    ("eq7_ring_empty.txt", eq7.read_ring),
     ("eq7_offset_short.txt", eq7.read_offset),
     ("waves_garbled.txt", eq7.read_ring),
     ("waves_garbled.txt", eq7.read_offset),

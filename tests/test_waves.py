@@ -327,3 +327,29 @@ def test_box_drift():
         waves.box_drift_ppm(pairs + [(20, float("nan"))])
     with pytest.raises(WaveError, match="one temperature"):
         waves.box_drift_ppm([(25, 1.0), (25, 2.0)])
+
+
+def test_settled_frequency_waits_for_two_agreeing_windows():
+    print("checking the settled window on a clock that steps from 33 to 32 kHz at crossing 30")
+    periods = [1 / 33e3] * 30 + [1 / 32e3] * 40
+    rises = np.cumsum([0.0] + periods)
+    # from the start, the first two windows already agree at 33 kHz
+    assert waves.settled_frequency(rises)[0] == pytest.approx(33e3, rel=1e-9)
+    # from crossing 25, windows that straddle the step disagree until crossing 30
+    f, t_settled = waves.settled_frequency(rises, after=rises[25])
+    assert f == pytest.approx(32e3, rel=1e-9)
+    assert t_settled == pytest.approx(rises[30], rel=1e-9)
+    # a skip past the step changes nothing; a skip beyond the crossings leaves no window
+    assert waves.settled_frequency(rises, after=rises[35])[0] == pytest.approx(32e3, rel=1e-9)
+    with pytest.raises(waves.WaveError):
+        waves.settled_frequency(rises, after=rises[55])
+
+
+def test_settled_frequency_refuses_a_drifting_or_garbled_clock():
+    drifting = np.cumsum([0.0] + [1 / (32e3 * (1 + 40e-6 * k)) for k in range(80)])
+    with pytest.raises(waves.WaveError):
+        waves.settled_frequency(drifting)
+    with pytest.raises(waves.WaveError):
+        waves.settled_frequency(drifting[::-1])
+    with pytest.raises(waves.WaveError):
+        waves.settled_frequency([0.0, 1e-5, float("nan")] + list(drifting[3:]))

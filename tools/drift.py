@@ -1,144 +1,250 @@
 #!/usr/bin/env python3
-"""Drift bench: TC code from F(0 C) - F(70 C) at two probe codes, then box drift at five temperatures.
+"""Drift bench: trim FT, choose TC from F(0 C) - F(70 C), trim FT again, then box drift at five temperatures
 
-Run by signoff as a command bench, once for each corner. Each point is one whole-circuit ngspice run
-in the low range, with the resistor's body coefficient restored: the deck reads
-build/kit/xhigh_po_tc.spice ahead of $SIGNOFF_HEADER, since ngspice keeps a subcircuit's first definition.
-The first run starts from a 10 us supply ramp and measures after 2 ms. Each later run resumes from the
-node voltages at the end of the last run (wrnodev, then .ic with uic), so the oscillator is already
-running and only the loop's settling to the new code or temperature is simulated: 0.4 ms, then 10
-periods are measured. A whole-circuit point costs minutes, so the code comes from two probe codes
-(search.interpolate_tc, 9 runs at most) rather than a bisection (search_tc, up to 17).
+Run by signoff as a command bench, once for each corner. Each point is one whole-circuit ngspice run of
+benches/drift.sp in the low range, with the resistor's body coefficient restored (build/kit). The first
+run starts from a supply ramp; every later one resumes from the node voltages that an earlier point
+left at the nearest temperature, so only the settling to its code or temperature is simulated. A point
+counts once two consecutive 10-period windows agree within 100 ppm; a run that has not settled goes on
+from its own end state, at most twice. The points of a stage run in parallel, one thread each.
+
+Trim order, at the trim temperature 27 C:
+  1. F at the default codes from the ramp; FT from F and the string's R(FT) (F is taken as 1/R).
+  2. D = F(0 C) - F(70 C) at two probe TC codes; the code where D crosses zero (search.crossing_code).
+  3. The chosen code at 0, 27 and 70 C; a neighbour whose D is nearer zero by the probes' slope is
+     run too, and the code with the smaller |D| is kept.
+  4. FT again from F at 27 C, with its two neighbours: the one nearest 32 kHz is the final FT.
+  5. The final pair at 0, 17.5, 35, 52.5 and 70 C: the box drift.
 Prints `name = number` lines; exits 1 on any failure.
 """
 import argparse
+import math
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from search import SearchError, interpolate_tc  # noqa: E402
+from search import LINEAR_LAW, LOG_LAW, SearchError, crossing_code  # noqa: E402
+from waves import WaveError, box_drift_ppm, read_wrdata, rising_crossings, settled_frequency  # noqa: E402
 
 KIT_TC = ROOT / "build" / "kit" / "xhigh_po_tc.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-F_LINE = re.compile(r"^f_hz\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|measure.*failed", re.I | re.M)
+DECK = ROOT / "benches" / "drift.sp"
+STRING = ROOT / "cells" / "drato_res.spice"
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
-DECK = """* DRATO drift point: TC {code}, FT {ft}, {temp} C
-.include "{kit}"
-.include "{header}"
-.temp {temp}
-.include "{netlist}"
-.include "{root}/cells/drato_top.spice"
-.include "{kit_cells}"
-.include "{root}/benches/drive.inc"
-{start}
-xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc={code} ft={ft}
-xrange vdd 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
-xdut vdd 0 range tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 clk drato_top
-xload clk vddl 0 drato_clk_load
-.save v(clk)
-.tran 0.2u {stop} 0 0.2u {uic}
-.meas tran t1 when v(clk)=0.9 rise=1 td={settle}
-.meas tran t2 when v(clk)=0.9 rise=11 td={settle}
-.meas tran f_hz param='10/(t2-t1)'
-.control
-run
-wrnodev nodes.ic
-.endc
-.end
-"""
+TARGET_HZ = 32e3
+TRIM_TEMP = 27.0
+COLD, HOT = 0.0, 70.0
+DRIFT_TEMPS = (0.0, 17.5, 35.0, 52.5, 70.0)
+RAMP_MS, RESUME_MS, MORE_MS = 2.6, 1.6, 1.0
+RAMP_SKIP_MS, RESUME_SKIP_MS = 1.4, 0.1
+EXTRA_RUNS = 2
 
-RAMP = """vdd vdd 0 pwl(0 0 10u {vdd})
-vload vddl 0 pwl(0 0 10u {vdd})"""
-RESUME = """vdd vdd 0 {vdd}
-vload vddl 0 {vdd}
-.include "{state}"
-"""
+RAMP = "vdd vdd 0 pwl(0 0 10u {vdd})\nvload vddl 0 pwl(0 0 10u {vdd})"
+RESUME = 'vdd vdd 0 {{vdd}}\nvload vddl 0 {{vdd}}\n.include "{state}"'
 
 
 class RunError(RuntimeError):
     pass
 
 
-def frequency(log_text):
-    """The f_hz that the deck printed; RunError on an ngspice error, a failed measure or no value."""
-    if bad := ERROR.search(log_text):
-        raise RunError(f"ngspice: {bad.group(0).strip()}")
-    found = F_LINE.findall(log_text)
-    if len(found) != 1:
-        raise RunError(f"expected one f_hz line, found {len(found)}")
-    value = float(found[0])
-    if not value > 0:
-        raise RunError(f"f_hz = {value} is not a frequency")
-    return value
+# The string's resistance against its FT code
+
+def string_resistance(ft, text):
+    """R of drato_res in the low range at code ft, in ohms, from its netlist's res_xhigh_po lengths:
+    7374.5 ohm/um of body past 0.0592 um, and 220 ohm of heads a resistor. A high FT bit puts the
+    segments xuB and xlB* in the string; xuf and xlf* are always in."""
+    def ohms(length):
+        return 7374.5 * (length - 0.0592) + 220.0
+
+    fixed, bits = 0.0, [0.0] * 6
+    found = re.findall(r"^x(u|l)(\d|f)[abc]?\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_xhigh_po_0p35\s+l=([\d.]+)", text, re.M | re.I)
+    for _, which, length in found:
+        if which == "f":
+            fixed += ohms(float(length))
+        else:
+            bits[int(which)] += ohms(float(length))
+    if not fixed or not all(bits):
+        raise RunError("the string's netlist has no fixed part or lacks a segment of FT0..FT5")
+    if not 0 <= ft <= 63:
+        raise RunError(f"FT code {ft} outside 0..63")
+    return fixed + sum(bits[b] for b in range(6) if ft >> b & 1)
 
 
-def deck_text(code, temp, ft, env, state=None):
-    """The deck of one point: from a supply ramp, or resumed from the node voltages in the file state."""
-    start = RESUME.format(vdd="{vdd}", state=state) if state else RAMP
-    return DECK.format(code=code, ft=ft, temp=f"{temp:g}", kit=KIT_TC, header=env["SIGNOFF_HEADER"],
-                       netlist=env["SIGNOFF_NETLIST"], root=ROOT, kit_cells=KIT_CELLS, start=start, uic="uic" if state else "",
-                       settle="0.4m" if state else "2m", stop="0.9m" if state else "2.6m")
+def ft_for(f_hz, ft, text, target=TARGET_HZ):
+    """The FT code whose R brings F, measured at code ft, nearest target, taking F as 1/R."""
+    wanted = string_resistance(ft, text) * f_hz / target
+    return min(range(64), key=lambda code: abs(string_resistance(code, text) - wanted))
 
 
-def simulate(folder, code, temp, ft, env, state=None):
-    deck = deck_text(code, temp, ft, env, state)
-    run = folder / f"tc{code:02d}_t{temp:g}"
+# One point
+
+@dataclass
+class Point:
+    tc: int
+    ft: int
+    temp: float
+    f_hz: float
+    settle_ms: float
+    state: Path
+
+
+def deck_text(tc, ft, temp, stop_ms, env, state=None):
+    fields = {
+        "KIT_TC": KIT_TC, "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
+        "KIT_CELLS": KIT_CELLS, "TEMP": f"{temp:g}", "TC": tc, "FT": ft, "STOP": f"{stop_ms:g}m",
+        "SUPPLY": RESUME.format(state=state) if state else RAMP, "UIC": "uic" if state else "",
+    }
+    text = DECK.read_text()
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", str(value))
+    if left := re.search(r"@[A-Z_]+@", text):
+        raise RunError(f"unfilled field {left.group(0)} in {DECK}")
+    return text
+
+
+def run_once(run, tc, ft, temp, stop_ms, env, state):
     run.mkdir(parents=True, exist_ok=True)
-    (run / "deck.sp").write_text(deck)
+    (run / "deck.sp").write_text(deck_text(tc, ft, temp, stop_ms, env, state))
+    for old in ("clk.txt", "nodes.ic"):
+        (run / old).unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (run / "run.log").write_text(text)
-    if done.returncode != 0:
-        raise RunError(f"ngspice exited with {done.returncode} at TC {code}, {temp:g} C; see {run}/run.log")
+    if done.returncode != 0 or (bad := ERROR.search(text)):
+        why = f"exit {done.returncode}" if done.returncode else bad.group(0).strip()
+        raise RunError(f"ngspice: {why} at TC {tc}, FT {ft}, {temp:g} C; see {run}/run.log")
     try:
-        return frequency(text), run / "nodes.ic"
-    except RunError as error:
-        raise RunError(f"{error} at TC {code}, {temp:g} C; see {run}/run.log") from None
+        t, (clk,) = read_wrdata(run / "clk.txt", 1)
+        rises = rising_crossings(t, clk, 0.9)
+    except WaveError as error:
+        raise RunError(f"{error} at TC {tc}, FT {ft}, {temp:g} C") from None
+    if not (run / "nodes.ic").exists():
+        raise RunError(f"no end state written at TC {tc}, FT {ft}, {temp:g} C")
+    return rises
+
+
+def simulate(folder, tc, ft, temp, env, state=None):
+    """A settled point, resumed from state (a nodes.ic) or from a supply ramp."""
+    name = f"tc{tc:02d}_ft{ft:02d}_t{temp:g}"
+    elapsed = 0.0
+    stop, skip = (RESUME_MS, RESUME_SKIP_MS) if state else (RAMP_MS, RAMP_SKIP_MS)
+    for extra in range(EXTRA_RUNS + 1):
+        run = folder / (name if extra == 0 else f"{name}_more{extra}")
+        rises = run_once(run, tc, ft, temp, stop, env, state)
+        try:
+            f_hz, t_settled = settled_frequency(rises, after=skip * 1e-3)
+            return Point(tc, ft, temp, f_hz, elapsed + t_settled * 1e3, run / "nodes.ic")
+        except WaveError:
+            elapsed += stop
+            state, stop, skip = run / "nodes.ic", MORE_MS, 0.0
+    raise RunError(f"not settled within 100 ppm after {elapsed:g} ms at TC {tc}, FT {ft}, {temp:g} C")
+
+
+# The bench
+
+class Bench:
+    def __init__(self, folder, env, workers):
+        self.folder, self.env, self.workers = folder, env, workers
+        self.points = {}
+
+    def nearest_state(self, temp):
+        done = list(self.points.values())
+        return min(done, key=lambda p: abs(p.temp - temp)).state if done else None
+
+    def stage(self, wanted):
+        """Run the (tc, ft, temp) points not run yet, in parallel; return every point asked for."""
+        todo = [key for key in dict.fromkeys(wanted) if key not in self.points]
+        starts = {key: self.nearest_state(key[2]) for key in todo}
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            futures = {key: pool.submit(simulate, self.folder, *key, self.env, starts[key]) for key in todo}
+            for key, future in futures.items():
+                self.points[key] = point = future.result()
+                print(f"point TC {point.tc} FT {point.ft} at {point.temp:g} C: {point.f_hz:.3f} Hz, "
+                      f"settled after {point.settle_ms:.2f} ms" + " (resumed)" * bool(starts[key]), flush=True)
+        return [self.points[key] for key in wanted]
+
+    def d(self, tc, ft):
+        return self.points[(tc, ft, COLD)].f_hz - self.points[(tc, ft, HOT)].f_hz
+
+
+def choose_ft(bench, tc, ft_guess):
+    """FT nearest 32 kHz at the trim temperature among ft_guess and its neighbours, run in parallel."""
+    codes = [c for c in (ft_guess - 1, ft_guess, ft_guess + 1) if 0 <= c <= 63]
+    points = bench.stage([(tc, c, TRIM_TEMP) for c in codes])
+    return min(points, key=lambda p: abs(p.f_hz - TARGET_HZ)).ft
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--ft", type=int, default=25, help="FT code during the search (default 25)")
+    parser.add_argument("--tc", type=int, default=10, help="default TC code (the first run's)")
+    parser.add_argument("--ft", type=int, default=25, help="default FT code (the first run's)")
+    parser.add_argument("--probes", type=int, nargs=2, default=(6, 14), help="the two probe TC codes")
+    parser.add_argument("--law", choices=("log", "linear"), default="log",
+                        help="D against the code: linear in ln(1 + code) or in the code")
+    parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
     args = parser.parse_args(argv)
     env = dict(os.environ)
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(name)]
     if missing:
         print(f"error: {', '.join(missing)} not set: signoff runs this bench", file=sys.stderr)
         return 1
-    if not KIT_CELLS.exists():
-        print(f"error: the kit's cells {KIT_CELLS} are missing", file=sys.stderr)
-        return 1
-    if not KIT_TC.exists():
-        print(f"error: {KIT_TC} is missing: run make kit first", file=sys.stderr)
-        return 1
-    folder = Path(env["SIGNOFF_DIR"])
-
-    states = {}
-
-    def measure(code, temp):
-        state = states.get(temp) or next(iter(states.values()), None)
-        value, states[temp] = simulate(folder, code, temp, args.ft, env, state)
-        print(f"point TC {code} at {temp:g} C: {value:.6f} Hz" + " (resumed)" * bool(state), flush=True)
-        return value
-
+    for path, why in ((KIT_CELLS, "the kit's cells"), (KIT_TC, "the restored resistor model: run make kit"),
+                      (DECK, "the drift deck"), (STRING, "the string's netlist")):
+        if not path.exists():
+            print(f"error: {path} is missing ({why})", file=sys.stderr)
+            return 1
+    text = STRING.read_text()
+    law = LOG_LAW if args.law == "log" else LINEAR_LAW
+    bench = Bench(Path(env["SIGNOFF_DIR"]), env, args.workers)
     try:
-        result = interpolate_tc(measure)
+        # first FT from the default codes
+        (first,) = bench.stage([(args.tc, args.ft, TRIM_TEMP)])
+        ft = ft_for(first.f_hz, args.ft, text)
+        print(f"FT from {first.f_hz:.1f} Hz at FT {args.ft}: {ft}", flush=True)
+
+        # TC from two probes, then the chosen code and, where the probes' slope says so, a neighbour
+        lo_code, hi_code = sorted(args.probes)
+        bench.stage([(c, ft, t) for c in (lo_code, hi_code) for t in (COLD, HOT)])
+        d = {c: bench.d(c, ft) for c in (lo_code, hi_code)}
+        code, railed = crossing_code(d, law)
+        if railed is not None:
+            print(f"error: the TC code railed at code {railed} (F(0) - F(70) at the probes: {d})", file=sys.stderr)
+            return 1
+        slope = (d[hi_code] - d[lo_code]) / (law[0](hi_code) - law[0](lo_code))
+        tried = set()
+        while code not in tried and len(tried) < 3:
+            tried.add(code)
+            bench.stage([(code, ft, t) for t in (COLD, TRIM_TEMP, HOT)])
+            d[code] = bench.d(code, ft)
+            step = (law[0](code + 1) - law[0](code)) if code < 31 else math.inf
+            if abs(d[code]) > abs(slope) * step / 2:
+                code = min(max(code + (1 if d[code] * slope < 0 else -1), 0), 31)
+        code = min(tried, key=lambda c: abs(d[c]))
+        print(f"TC {code}: F(0) - F(70) = {d[code]:.1f} Hz", flush=True)
+
+        # FT again at the chosen TC, then the box at the final pair
+        ft_guess = ft_for(bench.points[(code, ft, TRIM_TEMP)].f_hz, ft, text)
+        ft_final = choose_ft(bench, code, ft_guess)
+        points = bench.stage([(code, ft_final, t) for t in DRIFT_TEMPS])
     except (RunError, SearchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if result.railed is not None:
-        print(f"error: the TC code railed at code {result.railed} (D = F(0) - F(70) at the probes: {result.d})", file=sys.stderr)
-        return 1
-    for temp, value in result.drift_points:
-        print(f"f_{temp:g}c_khz = {value / 1e3:.6f}".replace(".5c", "p5c"))
-    print(f"tc_code = {result.code}")
-    print(f"runs = {result.calls}")
-    print(f"drift_ppm_c = {result.drift_ppm:.3f}")
+    drift = box_drift_ppm([(p.temp, p.f_hz) for p in points])
+    for p in points:
+        print(f"f_{p.temp:g}c_khz = {p.f_hz / 1e3:.6f}".replace(".5c", "p5c"))
+        print(f"settle_{p.temp:g}c_ms = {p.settle_ms:.3f}".replace(".5c", "p5c"))
+    print(f"f_trim_khz = {bench.points[(code, ft_final, TRIM_TEMP)].f_hz / 1e3:.6f}")
+    print(f"tc_code = {code}")
+    print(f"ft_code = {ft_final}")
+    print(f"runs = {len(bench.points)}")
+    print(f"drift_ppm_c = {drift:.3f}")
     return 0
 
 

@@ -106,13 +106,16 @@ class Ring:
 
 def read_ring(text):
     """Ring points from the ring bench's lines `ring t=T vring=V f_khz=F i_na=I ...`."""
-    pattern = re.compile(r"^ring t=(\S+) vring=(\S+) f_khz=(\S+) i_na=(\S+)", re.M)
+    pattern = re.compile(r"ring t=(\S+) vring=(\S+) f_khz=(\S+) i_na=(\S+)")
     points = []
-    for found in pattern.finditer(text):
+    for line in text.splitlines():
+        if not line.startswith("ring t="):
+            continue
+        found = pattern.match(line)
         try:
             temp, vring, f_khz, i_na = map(float, found.groups())
-        except ValueError:
-            raise Eq7Error(f"garbled ring line: {found.group(0)}") from None
+        except (AttributeError, ValueError):
+            raise Eq7Error(f"garbled ring line: {line}") from None
         points.append(RingPoint(temp, vring, f_khz * 1e3, i_na * 1e-9))
     if not points:
         raise Eq7Error("no ring lines found")
@@ -223,6 +226,7 @@ def main(argv=None):
     parser.add_argument("--r-mohm", type=float, required=True, help="string resistance at 25 C, MOhm")
     parser.add_argument("--res", choices=sorted(SHEET), default="typical", help="passive corner of the resistor")
     parser.add_argument("--offset-temp", type=float, default=27.0, help="temperature of the offset run, C")
+    parser.add_argument("--code", type=int, help="a TC code to predict as well")
     args = parser.parse_args(argv)
     try:
         ring = read_ring(Path(args.ring).read_text())
@@ -237,6 +241,10 @@ def main(argv=None):
             print(f"f_{temp:g}c_hz = {f:.3f}   (VRING {v:.4f} V)")
         print(f"tc_code = {result.code}")
         print(f"drift_ppm_c = {result.drift_ppm:.2f}")
+        if args.code is not None:
+            other = predict(ring, r_nom, vos[args.code], args.offset_temp, sheet, args.code)
+            print(f"code {args.code}: " + ", ".join(f"{f:.1f}" for _, f, _ in other.points)
+                  + f" Hz at {', '.join(f'{t:g}' for t, _, _ in other.points)} C: drift {other.drift_ppm:.2f} ppm/C")
         ideal = best_continuous(ring, r_nom, min(vos), max(vos), args.offset_temp, sheet)
         if ideal is None:
             print("continuous offset: none between codes 0 and 31 gives F(0) = F(70)")

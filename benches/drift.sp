@@ -1,0 +1,28 @@
+DRATO drift point: the whole circuit in the low range at one TC and FT code and one temperature
+
+* read by tools/drift.py, which fills in the fields between at-signs; the resistor with its body coefficient
+* comes ahead of the kit's models, since ngspice keeps a subcircuit's first definition
+.include "@KIT_TC@"
+.include "@HEADER@"
+.temp @TEMP@
+.include "@NETLIST@"
+.include "@ROOT@/cells/drato_top.spice"
+.include "@KIT_CELLS@"
+.include "@ROOT@/benches/drive.inc"
+
+* supplies: a 10 us ramp, or held with the node voltages of an earlier point
+@SUPPLY@
+
+* low range
+xrange vdd 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
+xbench vdd vddl range clk drato_bench tc=@TC@ ft=@FT@
+
+.save v(clk)
+.tran 0.2u @STOP@ 0 0.2u @UIC@
+.control
+set num_threads=1
+run
+wrdata clk.txt v(clk)
+wrnodev nodes.ic
+.endc
+.end

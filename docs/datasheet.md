@@ -57,7 +57,7 @@ the tester's reference clock.
    repeat step 2, since a new TC moves the frequency.
 4. Store both codes. The high range needs no trim of its own.
 
-The order of step 3 follows from a case of the design review (S-1 in `doc/design_review.rst`): a code
+The order of step 3 follows from a case of the design review (S-1 in `docs/design_review.rst`): a code
 chosen before the frequency trim tilts the compensation once FT moves the current.
 
 ## Plots

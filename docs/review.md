@@ -2,7 +2,7 @@
 
 Each finding of the design review of the plan (DR-1 to DR-13) and of its second reading (S-1, S-2), the
 test or run that answers it, its figure and its state. The failing cases themselves are recorded in
-`doc/design_review.rst`. Figures come from the schematic netlists at tt, 27 C, 1.8 V, default codes, unless
+`docs/design_review.rst`. Figures come from the schematic netlists at tt, 27 C, 1.8 V, default codes, unless
 a line says otherwise, and name the command that made them.
 
 | finding | test or run | figure | state |
