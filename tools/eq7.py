@@ -223,7 +223,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--ring", required=True, help="log of the ring-alone bench")
     parser.add_argument("--offset", required=True, help="log of the offset bench (one run, no mismatch)")
-    parser.add_argument("--r-mohm", type=float, required=True, help="string resistance at 25 C, MOhm")
+    parser.add_argument("--r-mohm", type=float, required=True,
+                        help="string resistance at 25 C at the typical sheet resistance, MOhm (scaled for --res)")
     parser.add_argument("--res", choices=sorted(SHEET), default="typical", help="passive corner of the resistor")
     parser.add_argument("--offset-temp", type=float, default=27.0, help="temperature of the offset run, C")
     parser.add_argument("--code", type=int, help="a TC code to predict as well")
@@ -232,7 +233,7 @@ def main(argv=None):
         ring = read_ring(Path(args.ring).read_text())
         vos = read_offset(Path(args.offset).read_text())
         sheet = SHEET[args.res]
-        r_nom = args.r_mohm * 1e6
+        r_nom = args.r_mohm * 1e6 * sheet / SHEET["typical"]
         print(f"eq7: ring VRING {ring.vmin}..{ring.vmax} V at {sorted(ring.table)} C; R {args.r_mohm} MOhm, {args.res}\n", flush=True)
         result, d = best_code(ring, r_nom, vos, args.offset_temp, sheet)
         for code in sorted(d):
