@@ -55,7 +55,7 @@ def test_eq7_holds_at_the_working_point():
 def test_resistor_alone_makes_frequency_rise_with_temperature():
     print("checking the sign and size of F(0) - F(70) without offset")
     ring = fake_ring()
-    p = eq7.predict(ring, 50e6, 0.0, 27.0, 2000.0, 0)
+    p = eq7.predict(ring, 50e6, eq7.Offset({27.0: 0.0}), 2000.0, 0)
     by_temp = {t: f for t, f, _ in p.points}
     assert p.d_hz < 0
     assert by_temp[70.0] / by_temp[0.0] == pytest.approx(eq7.resistance(1, 0.0) / eq7.resistance(1, 70.0), rel=1e-3)
@@ -67,12 +67,12 @@ def test_ptat_offset_cancels_the_slope_and_the_code_is_chosen_either_way():
     print("checking the chosen code in a rising and a falling Vos table")
     ring = fake_ring()
     table = [0.05 + 0.006 * code for code in range(32)]
-    best, d = eq7.best_code(ring, 50e6, table, 27.0, 2000.0)
+    best, d = eq7.best_code(ring, 50e6, eq7.offsets({27.0: table}), 2000.0)
     finite = [c for c in d if math.isfinite(d[c])]
     assert min(abs(d[c]) for c in finite) == pytest.approx(abs(d[best.code]))
     assert d[min(finite)] < 0 < d[max(finite)]
     assert best.drift_ppm < 200
-    reversed_best, _ = eq7.best_code(ring, 50e6, table[::-1], 27.0, 2000.0)
+    reversed_best, _ = eq7.best_code(ring, 50e6, eq7.offsets({27.0: table[::-1]}), 2000.0)
     assert table[::-1][reversed_best.code] == pytest.approx(table[best.code])
     continuous = eq7.best_continuous(ring, 50e6, table[0], table[-1], 27.0, 2000.0)
     assert continuous is not None
@@ -83,6 +83,20 @@ def test_ptat_offset():
     print("checking the PTAT scaling of Vos")
     assert eq7.vos_at(0.1, 27.0, 27.0) == pytest.approx(0.1)
     assert eq7.vos_at(0.1, 70.0, 0.0) == pytest.approx(0.1 * 343.15 / 273.15)
+    assert eq7.Offset({0.0: 0.1})(70.0) == pytest.approx(0.1 * 343.15 / 273.15)
+
+
+def test_offset_through_several_temperatures():
+    print("checking Vos interpolated through three runs, given in either order")
+    law = {0.0: 0.08, 27.0: 0.09, 70.0: 0.11}
+    for order in (law, dict(reversed(list(law.items())))):
+        offset = eq7.Offset(order)
+        assert [offset(t) for t in law] == pytest.approx(list(law.values()))
+        # the parabola through the three points, in Newton's form
+        second = (0.02 / 43 - 0.01 / 27) / 70
+        assert offset(35.0) == pytest.approx(0.08 + 0.01 / 27 * 35 + second * 35 * 8, rel=1e-9)
+    with pytest.raises(Eq7Error):
+        eq7.offsets({0.0: [0.1] * 32, 70.0: [0.1] * 31})
 
 
 def test_reads_the_benches_logs():
@@ -120,4 +134,5 @@ def test_no_working_point_fails():
 
 
 def test_cli_fails_on_a_missing_file(tmp_path):
-    assert eq7.main(["--ring", str(tmp_path / "none.log"), "--offset", str(CASES / "eq7_offset.txt"), "--r-mohm", "50"]) == 1
+    assert eq7.main(["--ring", str(tmp_path / "none.log"), "--offset", f"{CASES / 'eq7_offset.txt'}@27", "--r-mohm", "50"]) == 1
+    assert eq7.main(["--ring", str(CASES / "eq7_ring.txt"), "--offset", str(CASES / "eq7_offset.txt"), "--r-mohm", "50"]) == 1

@@ -7,10 +7,11 @@ The loop holds VRING = VRES + Vos and one current I = VRES / R in both branches.
 I_ring(VRING, T) and F_ring(VRING, T) at a few VRING and temperatures, so at each temperature VRING is
 the root of I_ring(VRING, T) = (VRING - Vos) / R(T), and F = F_ring(VRING, T) = I / (Ceq * VRING).
 R(T) carries the kit's body coefficient of res_xhigh_po (tc1 as its expression of sheet resistance,
-tc2, tnom 25 C). Vos(TC, T) is the offset bench's table at the corner's temperature, taken as PTAT.
+tc2, tnom 25 C). Vos(TC, T) comes from the offset bench's tables: PTAT from one temperature, or
+interpolated through several.
 
 Usage:
-  python3 tools/eq7.py --ring RING_LOG --offset OFFSET_LOG --r-mohm 49.7 [--res high] [--offset-temp 27]
+  python3 tools/eq7.py --ring RING_LOG --offset OFFSET_LOG@27 [--offset LOG@70 ...] --r-mohm 49.7 [--res high]
 """
 import argparse
 import math
@@ -144,6 +145,28 @@ def vos_at(vos_ref, temp, temp_ref):
     return vos_ref * (temp + KELVIN) / (temp_ref + KELVIN)
 
 
+class Offset:
+    """Vos of one code against temperature: PTAT from one offset run, or Lagrange through several."""
+
+    def __init__(self, by_temp):
+        if not by_temp:
+            raise Eq7Error("an offset needs one temperature or more")
+        self.by_temp = dict(sorted(by_temp.items()))
+
+    def __call__(self, temp):
+        temps = list(self.by_temp)
+        if len(temps) == 1:
+            return vos_at(self.by_temp[temps[0]], temp, temps[0])
+        total = 0.0
+        for i, ti in enumerate(temps):
+            weight = 1.0
+            for j, tj in enumerate(temps):
+                if j != i:
+                    weight *= (temp - tj) / (ti - tj)
+            total += weight * self.by_temp[ti]
+        return total
+
+
 def operating_point(ring, r_ohm, vos, temp, steps=60, reach=0.03):
     """(VRING, F) where the ring draws the string's current (VRING - Vos) / R. The ring's table is
     extrapolated by at most reach (V) beyond its VRING points."""
@@ -171,37 +194,45 @@ class Prediction:
     d_hz: float             # F(COLD) - F(HOT)
 
 
-def predict(ring, r_nom, vos_ref, temp_ref, sheet_ohm, code, temps=DRIFT_TEMPS):
-    """F and VRING at temps for one offset (vos_ref at temp_ref), and its box drift."""
+def predict(ring, r_nom, offset, sheet_ohm, code, temps=DRIFT_TEMPS):
+    """F and VRING at temps for one offset (an Offset), and its box drift."""
     points = []
     for temp in temps:
-        v, f = operating_point(ring, resistance(r_nom, temp, sheet_ohm), vos_at(vos_ref, temp, temp_ref), temp)
+        v, f = operating_point(ring, resistance(r_nom, temp, sheet_ohm), offset(temp), temp)
         points.append((temp, f, v))
     by_temp = {t: f for t, f, _ in points}
     d = by_temp.get(COLD, math.nan) - by_temp.get(HOT, math.nan)
     return Prediction(code, points, box_drift_ppm([(t, f) for t, f, _ in points]), d)
 
 
-def best_code(ring, r_nom, vos_table, temp_ref, sheet_ohm):
+def offsets(tables):
+    """One Offset a code from {temp: [Vos at codes 0..31]}."""
+    sizes = {len(table) for table in tables.values()}
+    if len(sizes) != 1:
+        raise Eq7Error("the offset tables differ in length")
+    return [Offset({temp: table[code] for temp, table in tables.items()}) for code in range(sizes.pop())]
+
+
+def best_code(ring, r_nom, codes, sheet_ohm):
     """The code whose F(0) - F(70) is nearest zero, as the drift bench chooses it, with its prediction,
     and F(0) - F(70) at every code (NaN where the working point leaves the ring table)."""
     d = {}
-    for code, vos in enumerate(vos_table):
+    for code, offset in enumerate(codes):
         try:
-            d[code] = predict(ring, r_nom, vos, temp_ref, sheet_ohm, code, (COLD, HOT)).d_hz
+            d[code] = predict(ring, r_nom, offset, sheet_ohm, code, (COLD, HOT)).d_hz
         except Eq7Error:
             d[code] = math.nan
     reached = [c for c in d if math.isfinite(d[c])]
     if not reached:
         raise Eq7Error("no code has a working point at both 0 and 70 C inside the ring table")
     code = min(reached, key=lambda c: abs(d[c]))
-    return predict(ring, r_nom, vos_table[code], temp_ref, sheet_ohm, code), d
+    return predict(ring, r_nom, codes[code], sheet_ohm, code), d
 
 
 def best_continuous(ring, r_nom, vos_lo, vos_hi, temp_ref, sheet_ohm, steps=50):
-    """(Vos, prediction) for the continuous offset in vos_lo..vos_hi whose F(0) = F(70); None if none."""
+    """(Vos at temp_ref, prediction) for the PTAT offset in vos_lo..vos_hi whose F(0) = F(70); None if none."""
     def d(vos):
-        return predict(ring, r_nom, vos, temp_ref, sheet_ohm, math.nan, (COLD, HOT)).d_hz
+        return predict(ring, r_nom, Offset({temp_ref: vos}), sheet_ohm, math.nan, (COLD, HOT)).d_hz
 
     lo, hi = vos_lo, vos_hi
     try:
@@ -216,42 +247,52 @@ def best_continuous(ring, r_nom, vos_lo, vos_hi, temp_ref, sheet_ohm, steps=50):
         else:
             lo = mid
     vos = 0.5 * (lo + hi)
-    return vos, predict(ring, r_nom, vos, temp_ref, sheet_ohm, math.nan)
+    return vos, predict(ring, r_nom, Offset({temp_ref: vos}), sheet_ohm, math.nan)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--ring", required=True, help="log of the ring-alone bench")
-    parser.add_argument("--offset", required=True, help="log of the offset bench (one run, no mismatch)")
+    parser.add_argument("--offset", required=True, action="append", metavar="LOG@TEMP",
+                        help="log of the offset bench (one run, no mismatch) and its temperature; "
+                             "one makes Vos PTAT, several are interpolated")
     parser.add_argument("--r-mohm", type=float, required=True,
                         help="string resistance at 25 C at the typical sheet resistance, MOhm (scaled for --res)")
     parser.add_argument("--res", choices=sorted(SHEET), default="typical", help="passive corner of the resistor")
-    parser.add_argument("--offset-temp", type=float, default=27.0, help="temperature of the offset run, C")
     parser.add_argument("--code", type=int, help="a TC code to predict as well")
     args = parser.parse_args(argv)
     try:
         ring = read_ring(Path(args.ring).read_text())
-        vos = read_offset(Path(args.offset).read_text())
+        tables = {}
+        for item in args.offset:
+            path, sep, temp = item.rpartition("@")
+            try:
+                tables[float(temp)] = read_offset(Path(path).read_text())
+            except ValueError:
+                raise Eq7Error(f"--offset {item}: give LOG@TEMP") from None
+        codes = offsets(tables)
+        temp_ref = min(tables, key=lambda temp: abs(temp - 27.0))
+        vos = tables[temp_ref]
         sheet = SHEET[args.res]
         r_nom = args.r_mohm * 1e6 * sheet / SHEET["typical"]
         print(f"eq7: ring VRING {ring.vmin}..{ring.vmax} V at {sorted(ring.table)} C; R {args.r_mohm} MOhm, {args.res}\n", flush=True)
-        result, d = best_code(ring, r_nom, vos, args.offset_temp, sheet)
+        result, d = best_code(ring, r_nom, codes, sheet)
         for code in sorted(d):
-            print(f"code {code:2d}: Vos {vos[code] * 1e3:7.2f} mV, F(0) - F(70) = {d[code]:9.1f} Hz")
+            print(f"code {code:2d}: Vos {vos[code] * 1e3:7.2f} mV at {temp_ref:g} C, F(0) - F(70) = {d[code]:9.1f} Hz")
         for temp, f, v in result.points:
             print(f"f_{temp:g}c_hz = {f:.3f}   (VRING {v:.4f} V)")
         print(f"tc_code = {result.code}")
         print(f"drift_ppm_c = {result.drift_ppm:.2f}")
         if args.code is not None:
-            other = predict(ring, r_nom, vos[args.code], args.offset_temp, sheet, args.code)
+            other = predict(ring, r_nom, codes[args.code], sheet, args.code)
             print(f"code {args.code}: " + ", ".join(f"{f:.1f}" for _, f, _ in other.points)
                   + f" Hz at {', '.join(f'{t:g}' for t, _, _ in other.points)} C: drift {other.drift_ppm:.2f} ppm/C")
-        ideal = best_continuous(ring, r_nom, min(vos), max(vos), args.offset_temp, sheet)
+        ideal = best_continuous(ring, r_nom, min(vos), max(vos), temp_ref, sheet)
         if ideal is None:
             print("continuous offset: none between codes 0 and 31 gives F(0) = F(70)")
         else:
             vos_ideal, prediction = ideal
-            print(f"continuous offset {vos_ideal * 1e3:.2f} mV at {args.offset_temp:g} C: drift {prediction.drift_ppm:.2f} ppm/C")
+            print(f"continuous PTAT offset {vos_ideal * 1e3:.2f} mV at {temp_ref:g} C: drift {prediction.drift_ppm:.2f} ppm/C")
     except (OSError, Eq7Error) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
