@@ -31,8 +31,8 @@ foreach t 0 27 35 70
     * vectors die with each run's plot: the search keeps its state in shell variables
     if $r = 0
       set ftgt = 32e3
-      set vv = 0.58
-      set vb = 0.64
+      set vv = 0.62
+      set vb = 0.68
     else
       set ftgt = 128e3
       set vv = $v32
@@ -40,16 +40,17 @@ foreach t 0 27 35 70
       set vb = "$&vbn"
     end
     let k = 0
+    set nbump = 0
     while k < 4
       alterparam vr=$vv
       alterparam rng=$r
       reset
       option temp=$t
       let thr = $vv / 2
-      * leave room for six periods down to 0.4 of the target at the first two points, 0.75 after
+      * leave room for six periods down to 0.2 of the target at the first two points, 0.75 after
       let tst = 10e-6+9/$ftgt
       if k < 2
-        let tst = 10e-6+16/$ftgt
+        let tst = 10e-6+30/$ftgt
       end
       let tstp = 1/(300*$ftgt)
       set tss = "$&tst"
@@ -60,10 +61,29 @@ foreach t 0 27 35 70
       let tb = 0
       meas tran ta when v(out)=thr rise=2
       meas tran tb when v(out)=thr rise=5
+      let ok = 1
       if tb <= ta
-        echo "ring search failed: t=$t range=$r vring=$vv"
-        quit 1
+        let ok = 0
+        * a first point too slow for the window: move both start points up, three times at most
+        if $kk = 0
+          if $nbump < 3
+            let vbump = $vv + 0.08
+            set vv = "$&vbump"
+            let vbump = $vb + 0.08
+            set vb = "$&vbump"
+            let nbn = $nbump + 1
+            set nbump = "$&nbn"
+            echo "ring start point moved up: t=$t range=$r vring=$vv"
+          else
+            echo "ring search failed: t=$t range=$r vring=$vv"
+            quit 1
+          end
+        else
+          echo "ring search failed: t=$t range=$r vring=$vv"
+          quit 1
+        end
       end
+      if ok = 1
       meas tran q integ i(vring) from=ta to=tb
       meas tran qref integ i(vcref) from=0 to=12u
       let f = 3/(tb-ta)
@@ -96,6 +116,7 @@ foreach t 0 27 35 70
       set c0 = "$&ceq"
       set n0 = "$&nonmim"
       let k = k+1
+      end
     end
     * the last run's point, moved along the local slope to the exact target
     let vt = $v0 + (ln($ftgt) - $l0)/$s

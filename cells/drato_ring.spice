@@ -2,27 +2,37 @@
 
 * One current unit of a stage: a long header and a long footer, gates static
 .subckt drato_ring_unit sp sn vring vss hg fg fe
-* header: low-VT PMOS, gate at VSS (on) or VRING (off), so its gate charge stays on VRING's side
+* header: low-VT PMOS, gate at VSS (on) or VRING (off), so its gate charge stays on VRING's side;
+* L = 16 um passes about 10 nA at VRING = 0.6 V, a leg's share at 32 kHz
 xh sp hg vring vring sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* footer: low-VT NMOS, gate always at VRING; its drain switch (gate 0 or 1.8 V) banks it, so its
-* channel stays inverted in both ranges and no gate charge moves on a RANGE edge
+* footer: low-VT NMOS, gate always at VRING, three of L = 17 um in series (the models bin L up to 20 um)
+* to match the header; its drain switch (gate 0 or 1.8 V) banks it, so its channel stays inverted in
+* both ranges and no gate charge moves on a RANGE edge
 xf1 fd fg f1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2 f1 fg f2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf3 f2 fg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfs sn fe fd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends drato_ring_unit
 
-* One stage: a short inverter between the header node SP and the footer node SN, and its MIM
-.subckt drato_ring_stage in out vring vss hgb rangeh vdd
-* switching inverter: short and narrow, so its toggling gate is about 2 fF
+* One leg: a short inverter on its own unit. Each stage has four legs whose gates and drains are always
+* joined and whose units are banked, so in either range every working leg carries the same current and
+* trips at the same input: VRING and the swing that times a stage are the same in both ranges
+.subckt drato_ring_leg in out vring vss hg fe
+* pull-up switch: low-VT, the only PMOS that passes 40 nA at 0.45-0.7 V; L = 1 um, since at 0.35 um its
+* off current (10 nA at 70 C) rivals the ring's own
 xp out in sp vring sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-down switch: standard VT, minimum size, off current below 1 pA
 xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* unit 0 always on, units 1-3 by RANGE
-xu0 sp sn vring vss vss vring vdd drato_ring_unit
-xu1 sp sn vring vss hgb vring rangeh drato_ring_unit
-xu2 sp sn vring vss hgb vring rangeh drato_ring_unit
-xu3 sp sn vring vss hgb vring rangeh drato_ring_unit
-* timing capacitor
+xu sp sn vring vss hg vring fe drato_ring_unit
+.ends drato_ring_leg
+
+* One stage: leg 0 always on, legs 1-3 by RANGE, and the timing MIM
+.subckt drato_ring_stage in out vring vss hgb rangeh vdd
+xl0 in out vring vss vss vdd drato_ring_leg
+xl1 in out vring vss hgb rangeh drato_ring_leg
+xl2 in out vring vss hgb rangeh drato_ring_leg
+xl3 in out vring vss hgb rangeh drato_ring_leg
+* 7 um square MIM: 102 fF (measured), about 90% of the stage's charge per cycle
 xc out vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * wire estimate
 cw out vss 1.5f
@@ -39,7 +49,8 @@ xs3 n3 n4 VRING VSS hgb RANGE VDD drato_ring_stage
 xs4 n4 n5 VRING VSS hgb RANGE VDD drato_ring_stage
 xs5 n5 n1 VRING VSS hgb RANGE VDD drato_ring_stage
 
-* output buffer: first inverter starved by units like a stage's, second one plain (its input is fast)
+* output buffer: the first inverter, which sees the ring's slow edge, starved by four units banked like a
+* stage's, so its crowbar charge per cycle is the same in both ranges; the second plain (its input is fast)
 xbp1 OUTB n1 bp VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn1 OUTB n1 bn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbu0 bp bn VRING VSS VSS VRING VDD drato_ring_unit
@@ -49,7 +60,7 @@ xbu3 bp bn VRING VSS hgb VRING RANGE drato_ring_unit
 xbp2 OUT OUTB VRING VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn2 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* VRING decap: 4 pF of MIM
+* VRING decap: 4 pF of MIM, against a stage's 60 fC per edge
 xcd1 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcd2 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcd3 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
