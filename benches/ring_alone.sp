@@ -25,7 +25,7 @@ xcref cref 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .control
 save out vring vcref#branch
 * search VRING for the target frequency (secant on ln F, four runs), at each temperature and range;
-* Ceq = I / (F VRING) over three whole periods after two; non-MIM share = 1 - 5 Qmim / Qcycle
+* Ceq = I / (F VRING) over three whole periods after three; non-MIM share = 1 - 5 Qmim / Qcycle
 foreach t 0 27 35 70
   foreach r 0 1
     * vectors die with each run's plot: the search keeps its state in shell variables
@@ -47,10 +47,10 @@ foreach t 0 27 35 70
       reset
       option temp=$t
       let thr = $vv / 2
-      * leave room for six periods down to 0.2 of the target at the first two points, 0.75 after
-      let tst = 10e-6+9/$ftgt
+      * leave room for eight periods down to 0.2 of the target at the first two points, 0.75 after
+      let tst = 10e-6+11/$ftgt
       if k < 2
-        let tst = 10e-6+30/$ftgt
+        let tst = 10e-6+40/$ftgt
       end
       let tstp = 1/(300*$ftgt)
       set tss = "$&tst"
@@ -59,8 +59,9 @@ foreach t 0 27 35 70
       tran $tsp $tss
       let ta = 0
       let tb = 0
-      meas tran ta when v(out)=thr rise=2
-      meas tran tb when v(out)=thr rise=5
+      * the first three periods after the ramp run up to 10% fast: measure from the fourth rise
+      meas tran ta when v(out)=thr rise=4
+      meas tran tb when v(out)=thr rise=7
       let ok = 1
       if tb <= ta
         let ok = 0
