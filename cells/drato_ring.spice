@@ -51,13 +51,17 @@ xs5 n5 n1 VRING VSS hgb RANGE VDD drato_ring_stage
 
 * output buffer: the first inverter, which sees the ring's slow edge, starved by four units banked like a
 * stage's, so its crowbar charge per cycle is the same in both ranges; the second plain (its input is fast)
-xbp1 OUTB n1 bp VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PMOS of both inverters: two of L = 1 um in series, whose off current (a DC load on VRING the same in
+* both ranges, so a charge per cycle four times larger in the low range) is several times below one's
+xbp1 OUTB n1 bm VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp1b bm n1 bp VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn1 OUTB n1 bn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbu0 bp bn VRING VSS VSS VRING VDD drato_ring_unit
 xbu1 bp bn VRING VSS hgb VRING RANGE drato_ring_unit
 xbu2 bp bn VRING VSS hgb VRING RANGE drato_ring_unit
 xbu3 bp bn VRING VSS hgb VRING RANGE drato_ring_unit
-xbp2 OUT OUTB VRING VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp2 OUT OUTB bm2 VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp2b bm2 OUTB VRING VRING sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn2 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VRING decap: 4 pF of MIM, against a stage's 60 fC per edge
