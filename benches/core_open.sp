@@ -9,7 +9,7 @@ DRATO loop broken at PG: the second stage's current minus the diode's, PG swept 
 * core, string and ring with PG forced, from a 10 us supply ramp (a string solved at DC can settle
 * at a false negative VRES)
 vdd vdd 0 pwl(0 0 10u {vdd})
-xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=10 ft=25
+xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=16 ft=25
 * RANGE through a kit inverter: rng = 0 low range, 1 high range
 .param rng=0
 vrangen rangen 0 pwl(0 0 10u {vdd*(1-rng)})
@@ -24,7 +24,7 @@ coutb outb 0 4f
 * a second core on its own supply and codes: its inputs, set after the run to the first one's VRES
 * and VRING at each step, give the current that the second stage would draw at that PG (at DC)
 vddb vddb 0 {vdd}
-xcodesb vddb 0 tcb4 tcb3 tcb2 tcb1 tcb0 ftb5 ftb4 ftb3 ftb2 ftb1 ftb0 drato_codes tc=10 ft=25
+xcodesb vddb 0 tcb4 tcb3 tcb2 tcb1 tcb0 ftb5 ftb4 ftb3 ftb2 ftb1 ftb0 drato_codes tc=16 ft=25
 xota vddb 0 vresb vringb pgb tcb4 tcb3 tcb2 tcb1 tcb0 inrb infb o1b dlb drato_core
 xcompb vddb 0 vresb vringb inrb infb o1b dlb drato_comp
 vresb vresb 0 0.4

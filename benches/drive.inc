@@ -1,7 +1,7 @@
 * DRATO bench drivers and load
 
 * Code pins: each pin is driven by a kit inverter on VDD whose input is the complement of its bit
-.subckt drato_codes vdd vss tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 tc=10 ft=25
+.subckt drato_codes vdd vss tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 tc=16 ft=25
 vtc4 tc4n vss {vdd*(1-floor(tc/16))}
 vtc3 tc3n vss {vdd*(1-floor(tc/8)+2*floor(tc/16))}
 vtc2 tc2n vss {vdd*(1-floor(tc/4)+2*floor(tc/8))}

@@ -8,7 +8,7 @@ DRATO regulation loop: one-LSB frequency-trim step in each range
 vdd vdd 0 pwl(0 0 10u {vdd})
 vload vddl 0 pwl(0 0 10u {vdd})
 
-xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0b drato_codes tc=10 ft=24
+xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0b drato_codes tc=16 ft=24
 vstep stepn 0 pwl(0 {vdd} {tstep} {vdd} {tstep+20n} 0)
 xstep stepn 0 0 vdd vdd ft0 sky130_fd_sc_hd__inv_1
 vrange rangen 0 {vdd*(1-rng)}

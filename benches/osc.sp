@@ -11,7 +11,7 @@ DRATO oscillator from a supply ramp, range switched up and back
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vload vddl 0 pwl(0 0 {tramp} {vdd})
 
-xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=10 ft=25
+xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=16 ft=25
 
 * RANGE low, high from tup, low again from tdown, through a kit inverter with 20 ns input edges
 vrange rangen 0 pwl(0 {vdd} {tup} {vdd} {tup+20n} 0 {tdown} 0 {tdown+20n} {vdd})

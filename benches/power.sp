@@ -13,7 +13,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vls vddls 0 pwl(0 0 10u {vdd})
 vload vddl 0 pwl(0 0 10u {vdd})
 
-xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=10 ft=25
+xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=16 ft=25
 xrange 0 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 
 xcore vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 inr inf o1 dl drato_core

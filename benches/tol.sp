@@ -5,7 +5,7 @@ DRATO tolerance study: low-range frequency at the shared options, then ten times
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vload vddl 0 pwl(0 0 10u {vdd})
-xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=10 ft=25
+xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=16 ft=25
 xrange vdd 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 xdut vdd 0 range tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 clk drato_top
 xload clk vddl 0 drato_clk_load
