@@ -9,7 +9,7 @@ vdd vdd 0 pwl(0 0 100u {vlow} {tstep} {vlow} {tstep+100u} {vhigh})
 vload vddl 0 pwl(0 0 100u {vlow} {tstep} {vlow} {tstep+100u} {vhigh})
 
 xrange vdd 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
-xbench vdd vddl range clk drato_bench tc=10 ft=25
+xbench vdd vddl range clk drato_bench
 
 .save v(clk)
 .tran 0.2u {tstop} 0 0.2u

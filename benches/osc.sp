@@ -15,7 +15,7 @@ vload vddl 0 pwl(0 0 {tramp} {vdd})
 vrange rangen 0 pwl(0 {vdd} {tup} {vdd} {tup+20n} 0 {tdown} 0 {tdown+20n} {vdd})
 xrange rangen 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 
-xbench vdd vddl range clk drato_bench tc=10 ft=25
+xbench vdd vddl range clk drato_bench
 
 .save v(clk) v(range)
 .tran 0.2u {tstop} 0 0.2u

@@ -6,7 +6,7 @@ DRATO tolerance study: low-range frequency at the shared options, then ten times
 vdd vdd 0 pwl(0 0 10u {vdd})
 vload vddl 0 pwl(0 0 10u {vdd})
 xrange vdd 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
-xbench vdd vddl range clk drato_bench tc=10 ft=25
+xbench vdd vddl range clk drato_bench
 
 .save v(clk)
 .tran 0.2u 2.45m 0 0.2u
