@@ -1,9 +1,10 @@
-DRATO loop broken at PG: the second stage's current minus the diode's, PG swept from VDD down
+DRATO loop broken at PG: the second stage's and start-up's current minus the diode's, PG swept from VDD down
 
 .include ../cells/drato_core.spice
 .include ../cells/drato_comp.spice
 .include ../cells/drato_res.spice
 .include ../cells/drato_ring.spice
+.include ../cells/drato_start.spice
 .include drive.inc
 
 * core, string and ring with PG forced, from a 10 us supply ramp (a string solved at DC can settle
@@ -27,6 +28,8 @@ vddb vddb 0 {vdd}
 xcodesb vddb 0 tcb4 tcb3 tcb2 tcb1 tcb0 ftb5 ftb4 ftb3 ftb2 ftb1 ftb0 drato_codes tc=10 ft=25
 xota vddb 0 vresb vringb pgb tcb4 tcb3 tcb2 tcb1 tcb0 inrb infb o1b dlb drato_core
 xcompb vddb 0 vresb vringb inrb infb o1b dlb drato_comp
+* the start-up cell on the second core's PG: its kick counts in the error where the copy is absent
+xstartb vddb 0 pgb drato_start
 vresb vresb 0 0.4
 vringb vringb 0 0.5
 vpgb pgb 0 0.9

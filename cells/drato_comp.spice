@@ -3,11 +3,13 @@
 * Precharge of o1 on a supply ramp. o1 is charged only by the OTA's nA output, and 17 pF x 0.42 V
 * would take 5 ms from 0 V. While PS is high, xcm couples the compensation node oc to VDD, so oc and
 * o1 sit at 0.27 x VDD after a ramp. The VRING-side current (mirrored from dl) pulls PS down once the
-* OTA works; then xcm sits from VDD to VSS and oc no longer sees the supply.
+* OTA works; then xcm sits from VDD to VSS and oc no longer sees the supply. Once PSB rises, xl latches
+* PS at VSS, so xs1 is off before the slow xs2 grounds pm: a half-open xs1 emptied oc into pm (R-5).
 .subckt drato_comp_pre vdd vss oc dl
 xcm vdd pm sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ 6.5 pF: 0.27 of oc's 24 pF
 xs1 oc ps pm vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the ramp's 1 uA; long: off, it leaks < 1 pA from oc
-xs2 pm psb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pm at VSS after start
+xs2 pm psb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pm at VSS after start; long: takes us, xs1 is off in ns
+xl ps psb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch: PS to VSS at once when PSB rises
 xip psb ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: small crowbar while PS falls
 xin psb ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: small crowbar while PS falls
 xcp vdd ps sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: PS at 0.8 x VDD on a ramp

@@ -1,7 +1,8 @@
 * DRATO start-up: senses the branch current, kicks PG while it is absent
 
 * KG follows a supply ramp through xck, divided by xcks; the copy of the branch current pulls it down.
-* When no branch current flows nothing discharges KG: it holds the kick on.
+* A high-VT PMOS held off lifts KG by its leakage whenever the copy is absent, so the loop has no DC
+* state without current (one crossing in the open-loop run); its pA at 0 C only make it a slow backstop.
 
 .subckt drato_start VDD VSS PG
 * copy of the branch current: 16 mirror units in series, 1/64 of M1 (0.12 nA low range, 0.5 nA high)
@@ -28,6 +29,8 @@ xnp2 KG sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 
 * kick gate: a ramp lifts KG to a quarter of VDD, so the kick stays below the diode's working current
 xck VDD KG sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF
 xcks VSS KG VSS VSS sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 250 fF in accumulation, own well on VSS
+* static pull-up: off high-VT PMOS; 0.2 pA at ss, 0 C, 26 pA at ff, 70 C against the copy's 2 x 0.16 nA
+xlu KG VDD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leak only, never biased
 * kick: long, so a high KG stays a nA kick and an off kick leaks under 1 pA at ff, 70 C
 xk PG KG VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ kick
 * wire estimates
