@@ -22,14 +22,15 @@ xc13 c13 PG c12 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98
 xc14 c14 PG c13 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ copy, unit 14 of 16
 xc15 c15 PG c14 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ copy, unit 15 of 16
 xc16 sn PG c15 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ copy, unit 16 of 16
-* copy mirror: KG is pulled down by twice the copy current
-xnd sn sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ long: no leak at ff, 70 C
-xnp1 KG sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pull-down, 1 of 2
-xnp2 KG sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pull-down, 2 of 2
+* copy mirror: KG is pulled down by half the copy current (78 pA low range), three times the pull-up's
+* leak at ff, 70 C; half, so that the copy's own junction leak, mirrored, stays below the pull-up's
+xnd1 sn sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ diode, 1 of 2; long: no leak at ff, 70 C
+xnd2 sn sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ diode, 2 of 2
+xnp KG sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pull-down
 * kick gate: a ramp lifts KG to a quarter of VDD, so the kick stays below the diode's working current
 xck VDD KG sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF
 xcks VSS KG VSS VSS sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 250 fF in accumulation, own well on VSS
-* static pull-up: off high-VT PMOS; 0.2 pA at ss, 0 C, 26 pA at ff, 70 C against the copy's 2 x 0.16 nA
+* static pull-up: off high-VT PMOS; 0.2 pA at ss, 0 C, 26 pA at ff, 70 C against 78 pA of pull-down
 xlu KG VDD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leak only, never biased
 * kick: long, so a high KG stays a nA kick and an off kick leaks under 1 pA at ff, 70 C
 xk PG KG VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ kick
