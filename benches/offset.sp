@@ -14,7 +14,7 @@ DRATO OTA offset at every TC code, at the working point of a loop solved in the 
 * current. The run starts from a working point solved with these four nodes held near their levels
 * (a string solved freely at DC can settle at a false VRES of volts), then lets the loop settle.
 vdd vdd 0 {vdd}
-.ic v(vres)=0.33 v(vring)=0.5 v(pg)=0.93 v(o1)=0.35
+.ic v(vres)=0.33 v(vring)=0.5 v(pg)={vdd-0.8} v(o1)=0.35
 xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc={tc_default} ft=25
 xdut vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 inr inf o1 dl drato_core
 xcomp vdd 0 vres vring inr inf o1 dl drato_comp
