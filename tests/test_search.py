@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-from search import LINEAR_LAW, LOG_LAW, SearchError, crossing_code  # noqa: E402
+from search import LINEAR_LAW, LOG_LAW, SearchError, balanced_law, crossing_code  # noqa: E402
 
 
 @pytest.mark.parametrize("crossing", [3.2, 12.7, 20.5001, 28.4])
@@ -47,3 +47,13 @@ def test_a_crossing_just_inside_is_not_railed():
 def test_bad_probes_fail(d):
     with pytest.raises(SearchError):
         crossing_code(d)
+
+
+@pytest.mark.parametrize("crossing", [3.4, 15.3, 27.6])
+def test_balanced_law_finds_the_nearest_code(crossing):
+    print(f"checking a two-sided array's D crossing at {crossing}")
+    forward, inverse = law = balanced_law(14)
+    assert inverse(forward(7.25)) == pytest.approx(7.25)
+    assert forward(15.5) == pytest.approx(0.0)
+    d = {c: -120.0 * (forward(c) - forward(crossing)) for c in (8, 23)}
+    assert crossing_code(d, law) == (round(crossing), None)

@@ -29,7 +29,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from search import LINEAR_LAW, LOG_LAW, SearchError, crossing_code  # noqa: E402
+from search import LINEAR_LAW, LOG_LAW, SearchError, balanced_law, crossing_code  # noqa: E402
 from waves import WaveError, box_drift_ppm, read_wrdata, rising_crossings, settled_frequency  # noqa: E402
 
 KIT_TC = ROOT / "build" / "kit" / "xhigh_po_tc.spice"
@@ -186,8 +186,9 @@ def main(argv=None):
     parser.add_argument("--tc", type=int, default=10, help="default TC code (the first run's)")
     parser.add_argument("--ft", type=int, default=25, help="default FT code (the first run's)")
     parser.add_argument("--probes", type=int, nargs=2, default=(6, 14), help="the two probe TC codes")
-    parser.add_argument("--law", choices=("log", "linear"), default="log",
-                        help="D against the code: linear in ln(1 + code) or in the code")
+    parser.add_argument("--law", default="log",
+                        help="D against the code: log (linear in ln(1 + code)), linear, or balanced:BASE "
+                             "(a two-sided array of BASE units a side and 31 switched)")
     parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
     args = parser.parse_args(argv)
     env = dict(os.environ)
@@ -201,7 +202,13 @@ def main(argv=None):
             print(f"error: {path} is missing ({why})", file=sys.stderr)
             return 1
     text = STRING.read_text()
-    law = LOG_LAW if args.law == "log" else LINEAR_LAW
+    if args.law in ("log", "linear"):
+        law = LOG_LAW if args.law == "log" else LINEAR_LAW
+    elif args.law.startswith("balanced:") and args.law[9:].isdigit():
+        law = balanced_law(int(args.law[9:]))
+    else:
+        print(f"error: unknown law {args.law}", file=sys.stderr)
+        return 1
     bench = Bench(Path(env["SIGNOFF_DIR"]), env, args.workers)
     try:
         # first FT from the default codes

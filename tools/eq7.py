@@ -59,8 +59,8 @@ class RingPoint:
 
 
 class Ring:
-    """I_ring and F_ring of the ring alone, interpolated: ln I and ln F piecewise linear in VRING,
-    then Lagrange in temperature over the temperatures run (quadratic for three)."""
+    """I_ring and F_ring of the ring alone, interpolated: ln I and ln F piecewise linear in VRING
+    (extended by the end segments), then Lagrange in temperature over the temperatures run."""
 
     def __init__(self, points):
         self.table = {}
@@ -74,9 +74,10 @@ class Ring:
             rows.sort(key=lambda p: p.vring)
             if len(rows) < 2 or len({p.vring for p in rows}) != len(rows):
                 raise Eq7Error(f"the ring table needs two distinct VRING points at {temp} C")
-        vmins = [rows[0].vring for rows in self.table.values()]
-        vmaxs = [rows[-1].vring for rows in self.table.values()]
-        self.vmin, self.vmax = max(vmins), min(vmaxs)
+        # VRING points may differ between temperatures (a search at each): each temperature's own
+        # points are extended along VRING by their end segments over the span of all of them
+        self.vmin = min(rows[0].vring for rows in self.table.values())
+        self.vmax = max(rows[-1].vring for rows in self.table.values())
 
     @staticmethod
     def _along_v(rows, vring, attr):
@@ -108,6 +109,7 @@ class Ring:
 def read_ring(text):
     """Ring points from the ring bench's lines `ring t=T vring=V f_khz=F i_na=I ...`."""
     pattern = re.compile(r"ring t=(\S+) vring=(\S+) f_khz=(\S+) i_na=(\S+)")
+    # low-range lines only: the high range's start with "ringh"
     points = []
     for line in text.splitlines():
         if not line.startswith("ring t="):

@@ -11,6 +11,18 @@ LOG_LAW = (math.log1p, math.expm1)          # offset n*UT*ln(1 + code): D linear
 LINEAR_LAW = (float, float)                 # equal offset steps: D linear in the code
 
 
+def balanced_law(base, units=31):
+    """Offset n*UT*ln((base + code) / (base + units - code)) of a two-sided array, whose code moves
+    units from one input's side to the other's: D linear in that logarithm."""
+    def forward(code):
+        return math.log((base + code) / (base + units - code))
+
+    def inverse(u):
+        return ((base + units) * math.exp(u) - base) / (1 + math.exp(u))
+
+    return forward, inverse
+
+
 class SearchError(RuntimeError):
     pass
 
