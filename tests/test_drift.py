@@ -19,7 +19,7 @@ def test_string_resistance_follows_the_cell():
     print("checking R(FT) of drato_res against its design values")
     r0 = drift.string_resistance(0, STRING_TEXT)
     lsb = drift.string_resistance(1, STRING_TEXT) - r0
-    assert r0 == pytest.approx(36.15e6, rel=0.01)
+    assert r0 == pytest.approx(27.85e6, rel=0.01)
     assert lsb / r0 == pytest.approx(0.015, rel=0.02)
     assert drift.string_resistance(63, STRING_TEXT) - r0 == pytest.approx(63 * lsb, rel=0.01)
 

@@ -24,7 +24,7 @@ def run(tmp_path, **params):
 
 def expected_code(vos_design, nut, vos0):
     """The bench's rule: linear between integer codes, extrapolated beyond 0 and 31."""
-    law = [nut * math.log(1 + c) + vos0 for c in range(32)]
+    law = [nut * math.log((15 + c) / (46 - c)) + vos0 for c in range(32)]
     if vos_design < law[0]:
         return (vos_design - law[0]) / (law[1] - law[0])
     if vos_design >= law[31]:
@@ -33,18 +33,25 @@ def expected_code(vos_design, nut, vos0):
     return i + (vos_design - law[i]) / (law[i + 1] - law[i])
 
 
-DESIGN = float(re.search(r"let vos_design = (\S+)", (ROOT / "benches/offset.sp").read_text())[1])
+X_DESIGN = float(re.search(r"\.param x_design=(\S+)", (ROOT / "benches/offset.sp").read_text())[1])
 
 
-@pytest.mark.parametrize("nut, vos0", [(0.036, 0.0), (0.036, 0.02), (0.036, -0.03), (0.025, -0.005)])
+@pytest.mark.parametrize("nut, vos0", [(0.036, 0.165), (0.036, 0.195), (0.036, 0.14), (0.025, 0.215)])
 def test_margin_follows_the_law(tmp_path, nut, vos0):
-    # c near 10; near 5 (margin on the low side); near 23 (high side); beyond 31 (negative margin)
+    # design point near code 15; near 4 (margin on the low side); near 26 (high side); below 0 (negative)
     found, log = run(tmp_path, nut=nut, vos0=vos0)
-    c = expected_code(DESIGN, nut, vos0)
+    # the stand-in core holds VRES at 0.33 V and VRING at the default code's offset above it
+    assert found["vring_op"] == pytest.approx(0.33 + vos0 + nut * math.log(31 / 30), abs=1e-3), log[-2000:]
+    assert found["vres_op"] == pytest.approx(0.33, abs=1e-3)
+    c = expected_code(X_DESIGN * found["vring_op"], nut, vos0)
     assert found["code_at_design"] == pytest.approx(c, abs=0.02), log[-2000:]
     assert found["code_margin"] == pytest.approx(min(c, 31 - c), abs=0.02)
-    assert found["vos_mv"] == pytest.approx(1000 * (nut * math.log(11) + vos0), abs=0.1)
-    assert found["step_mv"] == pytest.approx(1000 * nut * math.log(12 / 11), abs=0.1)
+    assert found["vos_design_mv"] == pytest.approx(1000 * X_DESIGN * found["vring_op"], abs=0.01)
+    law = [1000 * (nut * math.log((15 + code) / (46 - code)) + vos0) for code in range(32)]
+    steps = [b - a for a, b in zip(law[3:28], law[4:29])]
+    assert found["span_3_28_mv"] == pytest.approx(law[28] - law[3], abs=0.1)
+    assert found["max_step_3_28_mv"] == pytest.approx(max(steps), abs=0.1)
+    assert found["min_step_3_28_mv"] == pytest.approx(min(steps), abs=0.1)
 
 
 def test_no_crossing_fails_by_name(tmp_path):
