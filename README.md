@@ -9,15 +9,18 @@ holds the ring's supply VRING equal to the string's node VRES plus a structural 
 
     F = (1 - Vos/VRING) / (R * Ceq)
 
-The offset is PTAT, made by extra width on one side of the OTA's weak-inversion input pair. Its 5-bit
-code TC cancels the resistor's temperature coefficient, and the 6-bit code FT trims R. RANGE divides R by
-four at a tap that every FT segment straddles 1:3, and switches three of the four legs of each ring
-stage, so the high range is four times the low one at every code, corner and temperature.
+The offset is PTAT, made by a width and current imbalance between the two sides of the OTA's input pair.
+Its 5-bit code TC moves binary-weighted units from one side to the other and cancels the resistor's
+temperature coefficient, and the 6-bit code FT trims R. RANGE divides R by four at a tap that every FT
+segment straddles 1:3, and switches three of the four banked units of each ring leg, so the high range
+is four times the low one at every code.
 
     VDD ─┬───────────────┬─────────────────────────────┬───────────────┐
      drato_start     drato_core: mirror, OTA, TC array   drato_ring        drato_ls ── CLK (1.8 V)
          └── PG ────────┤ PG      VRES ─┐  VRING ──────┤ 5 stages x 4 legs ▲
-                                 drato_res (R, tap, FT)  └ OUT, OUTB ──────┘
+                        drato_comp      drato_res        └ OUT, OUTB ──────┘
+                        (compensation,  (R, tap, FT)
+                         precharge, input filters)
 
 ## Pins and default codes
 
@@ -25,7 +28,7 @@ stage, so the high range is four times the low one at every code, corner and tem
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | RANGE | in, 1.8 V CMOS | 0: 32 kHz, 1: 128 kHz |
-| TC4..TC0 | in, 1.8 V CMOS, MSB first | temperature code, default 10 |
+| TC4..TC0 | in, 1.8 V CMOS, MSB first | temperature code, default 16 |
 | FT5..FT0 | in, 1.8 V CMOS, MSB first | frequency code, default 25; FT4..FT0 are the 5-bit fine trim |
 | CLK | out, 1.8 V | the clock, for one flip-flop clock pin and 20 fF of wire |
 
@@ -84,8 +87,24 @@ every failing item stands in `signoff/pending` with its reason, as it does today
 |---|---|
 | `make sim` | the whole oscillator at typical: frequency in both ranges, range switching, start-up |
 | `make test` | all of CI: the project's own tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
-| `make ring` | the ring alone: frequency and charge per cycle over VRING at 0, 27 and 70 C |
+| `make ring` | the ring alone: the VRING for 32 and 128 kHz, charge per cycle, its non-MIM share and the VRING step on a RANGE edge at 0, 27, 35 and 70 C |
 | `make table` | copies the last run's table of results into this file |
+
+## Design calculation
+
+`tools/eq7.py` predicts the drift, the TC code and the frequency at a corner from block runs: the ring
+alone (`make ring`, or `signoff sim signoff/drato.toml ring --corner C`) and the offset bench without
+mismatch (`signoff sim signoff/drato.toml offset --corner C --samples 0`), run at the temperatures you have
+corners for:
+
+    python3 tools/eq7.py --ring RING_LOG --offset OFFSET_LOG@27 [--offset LOG@0 --offset LOG@70] \
+        --r-mohm 38.3 --res typical
+
+It solves the loop at each temperature (the ring draws the string's current (VRING - Vos) / R, with the
+kit's body coefficient of res_xhigh_po restored) and prints F(0) - F(70) at every code, the chosen code
+and its box drift. Give it Vos at 0, 27 and 70 C: taken as PTAT from one temperature, the offset put the
+first cut's prediction 39 ppm/C away from the whole circuit, and with three temperatures 16 ppm/C
+(`docs/failures.md`). The string's R at an FT code comes from `tools/drift.py`'s `string_resistance`.
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`; its log prints each
 configuration's wall time.
@@ -96,7 +115,7 @@ configuration's wall time.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `drato_top` holds only the hierarchy |
 | benches/ | ngspice decks, one a sign-off bench |
-| tools/ | the resistor-coefficient generator, waveform measurements, the TC search, the table generator |
+| tools/ | the resistor-coefficient generator, waveform measurements, the drift bench and its TC crossing, the eq. 7 design calculation, the table generator |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | docs/ | datasheet, review table, design failures, plots |

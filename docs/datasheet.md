@@ -8,6 +8,12 @@ charge per cycle Ceq, and a structural, PTAT offset Vos of the OTA that holds th
 the string's voltage. The temperature code TC sets Vos and cancels the resistor's coefficient, and the
 frequency code FT sets R.
 
+The TC array is binary-weighted on both sides of the OTA's input pair: each TC bit switches 2^k units
+onto the VRING side and the same number off the VRES side, so Vos = n UT ln(3 x 36 x (15 + TC) / (46 - TC)).
+Because both sides move, the steps are nearly equal (2.4 to 2.9 mV over codes 3 to 28 at tt) and the
+codes 3 to 28 span about 63 mV around 166 mV, where a one-sided binary array of the same steps would span
+about 40 mV.
+
 This is a first cut. Every figure below comes from simulation of the schematic netlists (kit devices,
 estimated wire loads), at the run named beside it; nothing is drawn or extracted yet, and the production
 trim procedure is preliminary until the calibration controller exists.
@@ -19,7 +25,7 @@ trim procedure is preliminary until the calibration controller exists.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 | RANGE | input, 1.8 V CMOS | 0: low range (32 kHz), 1: high range (128 kHz) |
-| TC4..TC0 | input, 1.8 V CMOS, MSB first | temperature code, 0 to 31, default 10 |
+| TC4..TC0 | input, 1.8 V CMOS, MSB first | temperature code, 0 to 31, default 16 |
 | FT5..FT0 | input, 1.8 V CMOS, MSB first | frequency code, 0 to 63, default 25; FT4..FT0 are the 5-bit fine trim |
 | CLK | output, 1.8 V | the clock; drives one flip-flop clock pin and 20 fF of wire |
 
@@ -50,7 +56,7 @@ The corner figures and the rows that are not met yet are in the README's table o
 Both codes are set at test, low range, at the test temperature, with the part's clock counted against
 the tester's reference clock.
 
-1. Apply TC = 10 and FT = 25, power up, and wait 5 ms.
+1. Apply TC = 16 and FT = 25, power up, and wait 5 ms.
 2. Set FT by a successive approximation from FT5 down to FT0, waiting 1 ms after each change before
    counting, then keep the nearer of the last two codes to 32 kHz.
 3. Choose TC from the frequency at two temperatures (the lot's characterisation gives the code), then

@@ -87,3 +87,82 @@ Vos is 4.5 mV higher in the high range at tt (6.5 mV at ss_cold, 1.5 mV at ff_ho
 ratio by about -1%. The plan assumed it equal (DR-2). At ff, 70 C the array's drain junctions leak about 50 pA,
 which lowers Vos by about 2.4 mV there only. A maximum step of 0.5 us settled one run at 24.7 kHz instead of
 29.1 kHz, so every bench keeps it at 0.2 us or less.
+
+## Ring: short low-VT pull-ups leak
+In the redesigned ring a `pfet_01v8_lvt` of 0.42/0.35 um passes 1.3 nA at VSG = 0 at 27 C and 10 nA at
+70 C (tt), against about 10 nA a leg, so the non-MIM share of the charge per cycle was 27% and 50% at 27
+and 70 C. Cause: the low-VT PMOS threshold rolls off at short channel length. Fix: L = 1 um (55 pA at
+70 C, tt). At ff, 70 C it still leaks about 1 nA, which stays open (R-2).
+
+## Ring: one inverter a stage on banked units does not scale by four
+With one inverter a stage fed by 1 + 3 banked units, the high range ran only 2.55 times faster at the same
+VRING, and the VRING for 128 kHz sat 44 mV above the one for 32 kHz (tt, 27 C, ring bench). Cause: the
+trip points move by n UT ln 4 with the current. Fix: four legs a stage, each an inverter on its own unit,
+so each leg carries the same current in both ranges (VRING within 3 to 9 mV between the ranges).
+
+## Ring bench: the first periods after the ramp run fast
+The first three periods after VRING's ramp run up to 10% fast (33.7 against 30.47 kHz at 0.62 V, tt), which
+moved the charge per cycle by 4% and gave a false low-minus-high difference of -3.8%. Fix: the bench
+measures from the fourth rise.
+
+## Ring: the kit's models stop at L = 20.2 um
+An L of 50 um found no model bin ("could not find a valid modelname"). Fix: series stacks of shorter
+devices, as in the footer's three 17 um low-VT NMOS.
+
+## Ring, attempt 1 on beta: VRING still falls 2.2e-3/K
+The redesigned ring needs 0.664, 0.626, 0.568 V for 32 kHz at 0, 27 and 70 C at tt: beta 2.19e-3/K (1.77e-3
+at ss_cold, 2.57e-3 at ff_hot) against the plan's 1.0e-3 (ring bench, schematic). Cause: a stage's delay
+ends where the next stage trips, and the trip points are MOS thresholds with slopes of 1 to 2 mV/K; the
+low-VT PMOS header adds a current coefficient of about 1.9e-2/K at 0.55 V. A header of L = 1 um (only
+falling edges set the period) gave 2.0e-3, a single inverter a stage 2.34e-3. Not tried yet: a trip set
+by a ratio of VRING, or headers mirrored from a low-VT NMOS reference at VRING.
+
+## Core: the offset bench's loop settled at a false point
+The working point solved at DC with the string present landed on a false VRES of 2.1 V, or in the
+zero-current state, and each DC point took 2.5 times longer. Fix: the bench takes the working point from
+the end of a 3 ms transient started from held guesses (PG relative to VDD), checks that it moved less than
+0.5 mV over its last 0.5 ms, then clamps the same core there.
+
+## Core: a load-mirror ratio of 19 emptied the loop
+With the array's ratio made mostly by a 1:19 load mirror, O1 fell 19 times faster than it rose; after the
+ramp's VRES overshoot O1 went to 0 V, PG rose and the loop fell into zero current (tt from a ramp, ff_hot
+from a guess). Fix: a load mirror of 3 and most of the ratio in the VRING-side unit's width (36 fingers).
+
+## Core: the array's drains still leak at ff, 70 C
+With shared drains the VRING side's drain node DL still leaks 65 pA at ff, 70 C against 1.33 nA, 1.92 mV of
+Vos (target 0.5 mV; `benches/core_leak.sp`). Cause: the VRING side is about 108 times wider than the VRES
+side for the same current. Open (R-6): more current per width costs power.
+
+## Start-up, R-5: the precharge emptied the compensation node
+At ss, 0 C, 1.62 V with low R and C, the precharge's control PS stalled at 0.55-0.62 V while its inverted
+copy rose, so xs2 grounded the precharge capacitor while xs1 was still half on, and oc and O1 drained from
+0.47 V to 0 V in 0.4 ms. The loop lost its current although VRING - VRES was 0.25 V. Fix: a latch NMOS
+pulls PS to VSS as soon as its inverse rises, and xs2 is long (L = 8 um), so it grounds the capacitor only
+after xs1 is off. The crossing then runs at 44.58 kHz through RANGE up and back (scratch corner, osc bench).
+
+## Start-up, P-4: a leakage pull-up can't restart a discharged loop in 5 ms
+Off-device leakage spans about four decades between ss, 0 C and ff, 70 C (low-VT PMOS 8.3 pA to 231 nA,
+standard 0.08 pA to 1.5 nA, high-VT 0.04 to 5.4 pA, kit models), and a kick that the copy current sees is
+held down to a few pA. No pull-up both restarts within 5 ms at ss, 0 C and stays below the copy current at
+ff, 70 C. The start cell keeps a static high-VT pull-up, so no DC state holds the kick off, but it is a
+backstop of seconds. A restart after a forced dropout works (restart row) because O1 keeps its charge, and
+nothing discharges O1 after start any more. Open (pending `restart-discharged`).
+
+## Integration: the larger offset slowed the clock by a quarter
+The two-sided array puts the design offset near 166 mV (x = 0.28 at VRING 0.60 V) against 84 mV before, so
+(1 - x) fell and the whole circuit ran at 24.69 kHz at the default codes TC 16, FT 25 (tt, a low-range
+scratch deck of the osc bench's circuit). Fix: every string segment scaled by 0.7716, so R_min is 27.9 MOhm
+and the LSB stays 1.5% of it; the same deck then gives 32.41 kHz and tap_ratio stays 3.996 to 4.000.
+
+## Drift bench: the first cut's points were read before settling (R-9)
+The first cut at tt gives 234.9 ppm/C at TC 12, FT 25 (31.650, 32.000, 32.160, 32.097, 31.635 kHz at 0, 17.5,
+35, 52.5, 70 C) from the settled trim-order bench, where the earlier bench, reading each point 0.4 ms after a
+resume, gave 201.7 ppm/C at the same code: its 35 C point was 0.22% low. Both runs are `signoff sim ...
+drift --corner tt` of the first cut's cells in a scratch copy. Fix: the settled-window rule of the drift
+bench. The first cut's drift attempts 1 and 2 above were judged by the earlier bench.
+
+## Design calculation: a PTAT offset from one temperature is not enough
+Eq. 7 with the ring at five temperatures and Vos taken as PTAT from the 27 C offset run gave a best box of
+196 ppm/C on the first cut at tt, 39 ppm/C below the whole circuit's 235. With Vos from offset runs at 0, 27
+and 70 C (77.26, 84.11, 96.76 mV at code 10, each about 0.7 mV above PTAT at the ends) it gives 219 ppm/C.
+Fix: `tools/eq7.py` interpolates Vos through the offset runs it is given.
