@@ -169,6 +169,17 @@ class Offset:
         return total
 
 
+def bisect(fn, lo, hi, steps):
+    """The root of fn between lo and hi, whose values must differ in sign there."""
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        if fn(lo) * fn(mid) <= 0:
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi)
+
+
 def operating_point(ring, r_ohm, vos, temp, steps=60, reach=0.03):
     """(VRING, F) where the ring draws the string's current (VRING - Vos) / R. The ring's table is
     extrapolated by at most reach (V) beyond its VRING points."""
@@ -178,13 +189,7 @@ def operating_point(ring, r_ohm, vos, temp, steps=60, reach=0.03):
     lo, hi = ring.vmin - reach, ring.vmax + reach
     if error(lo) * error(hi) > 0:
         raise Eq7Error(f"no working point in VRING {lo}..{hi} V at {temp} C, Vos {vos * 1e3:.1f} mV, R {r_ohm / 1e6:.2f} MOhm")
-    for _ in range(steps):
-        mid = 0.5 * (lo + hi)
-        if error(lo) * error(mid) <= 0:
-            hi = mid
-        else:
-            lo = mid
-    v = 0.5 * (lo + hi)
+    v = bisect(error, lo, hi, steps)
     return v, ring.frequency(v, temp)
 
 
@@ -242,13 +247,7 @@ def best_continuous(ring, r_nom, vos_lo, vos_hi, temp_ref, sheet_ohm, steps=50):
             return None
     except Eq7Error:
         return None
-    for _ in range(steps):
-        mid = 0.5 * (lo + hi)
-        if d(lo) * d(mid) <= 0:
-            hi = mid
-        else:
-            lo = mid
-    vos = 0.5 * (lo + hi)
+    vos = bisect(d, lo, hi, steps)
     return vos, predict(ring, r_nom, Offset({temp_ref: vos}), sheet_ohm, math.nan)
 
 
