@@ -166,3 +166,26 @@ Eq. 7 with the ring at five temperatures and Vos taken as PTAT from the 27 C off
 196 ppm/C on the first cut at tt, 39 ppm/C below the whole circuit's 235. With Vos from offset runs at 0, 27
 and 70 C (77.26, 84.11, 96.76 mV at code 10, each about 0.7 mV above PTAT at the ends) it gives 219 ppm/C.
 Fix: `tools/eq7.py` interpolates Vos through the offset runs it is given.
+
+## Drift, redesign attempt 1: 310 ppm/C at tt, not measured at the corners
+The redesigned circuit (ring b43163e, two-sided array, start-up with the precharge latch, string scaled by
+0.77) in the trim order of the drift bench (clean-clone `signoff run`, schematic): at tt FT 25 to 27, TC 15
+(F(0) - F(70) = -23 Hz), FT stays 27, and 31.424, 32.0, 32.115, 32.060, 31.447 kHz at 0 to 70 C give 310
+ppm/C, worse than the first cut's 235. At ss_cold F(0) - F(70) is -3347 and -2219 Hz at the probes 8 and 23,
+so the code rails above 31. At ff_hot the point at TC 23, 70 C did not settle within 100 ppm in 3.6 ms, and
+TC 8 gave 33.86 kHz at 0 C against 24.06 kHz at 70 C. Causes: the new ring's VRING still falls 2.2e-3/K
+and its charge per cycle bows 1.07% below the mean of its ends at 35 C, while the larger design offset
+(x about 0.28) magnifies VRING's slope in (1 - Vos/VRING); at ss_cold the needed offset is beyond the array;
+at ff, 70 C the ring's charge per cycle rises about 25% from 0 C (leaking off legs) and the loop settles
+over milliseconds. Eq. 7 was not run on the new blocks before this whole-circuit run, against the plan's
+order. Next attempt: eq. 7 with the new ring and offset tables at each corner first, then a ring whose trip
+is set by a ratio of VRING.
+
+## Range ratio, attempt 2: the redesign moves it below 4 at tt and ss_cold
+With the redesigned ring the osc bench gives 3.920 at tt and 3.911 at ss_cold (limit 3.92 to 4.08), where
+the first cut gave 4.061 and 4.015; at ff_hot the low range has not settled by the end of its window (it
+swings between 13 and 46 kHz over the first 2.5 ms, and settles near 25 kHz after RANGE goes back, against
+113.7 kHz in the high range, a ratio near 4.5). Clean-clone `signoff run`, schematic. Causes: the string's
+tap is exactly R/4, so the ratio follows the ring's charge per cycle in the two ranges; the ring alone gives
+the low range 0.5% more charge at tt, 27 C, and 1.7% to 8% more at ff_hot, from the off legs' leaking inner
+nodes, and the high range's VRING sits 3 to 9 mV lower. The row stays pending.
