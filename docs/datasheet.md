@@ -34,18 +34,21 @@ through it.
 
 ## Characteristics at tt, 27 C, 1.8 V, default codes
 
-| quantity | value | run |
-|---|---|---|
-| low-range frequency | 32.39 kHz | `signoff sim signoff/drato.toml osc --corner tt` |
-| high-range frequency | 131.6 kHz | same run |
-| high-to-low ratio | 4.061 | same run |
-| start-up from a 10 us / 1 ms ramp to 1% of the final period | 0.63 / 1.46 ms from the start of the ramp | same run |
-| settling after RANGE up / down | 0.36 / 0.52 ms | same run |
-| total power, high range | 168.9 nW, of which the level shifter 18.2 nW | `signoff sim signoff/drato.toml power --corner tt` |
-| line sensitivity, low range, 1.62 to 1.98 V | 611 ppm/V | `signoff sim signoff/drato.toml line --corner tt` |
-| period overshoot after a one-LSB FT step | 9.4% low range, 11.0% high range | `signoff sim signoff/drato.toml loop --corner tt` |
-| FT step | 1.48% of R at FT = 0 | DC run of the string at tt |
-| TC step near code 10 | about 3 mV of Vos | `benches/offset.sp` at tt |
+Every figure is from one clean-clone `signoff run signoff/drato.toml` (schematic netlists), except the TC
+step and span, which come from `signoff sim signoff/drato.toml offset --corner tt --samples 0`.
+
+| quantity | value |
+|---|---|
+| low-range frequency | 32.40 kHz |
+| high-range frequency | 127.0 kHz |
+| high-to-low ratio | 3.920 |
+| start-up from a 10 us ramp to 1% of the final period | 1.06 ms; from a 1 ms ramp the period is still 13.8% off at 2.5 ms |
+| total power, high range | 295.1 nW |
+| line sensitivity, low range, 1.62 to 1.98 V | 951 ppm/V (4697 ppm/V at ff_hot) |
+| period overshoot after a one-LSB FT step | 7.1% at worst at tt (62% at ss_cold in one range) |
+| restart after the branch current is forced to zero for 0.3 ms | 0.38 to 1.09 ms over the three corners |
+| FT step | 1.5% of R at FT = 0 (R at FT 0 is 27.9 MOhm) |
+| TC step over codes 3 to 28 | 2.36 to 2.91 mV of Vos, 63 mV of span |
 
 The corner figures and the rows that are not met yet are in the README's table of results and in
 `signoff/pending`. The drift after trim is not yet within the specification's 150 ppm/C
@@ -67,6 +70,8 @@ The order of step 3 follows from a case of the design review (S-1 in `docs/desig
 chosen before the frequency trim tilts the compensation once FT moves the current.
 
 ## Plots
+
+Both plots show the first cut's circuits and have not been made again for the redesign.
 
 ![Ring alone: frequency and charge per cycle over VRING](plots/ring_f_vring.png)
 
