@@ -81,7 +81,7 @@ The same run, row by corner (schematic; "no value" is a run whose measurement fa
 |---|---|---|---|---|
 | range_ratio (3.92 to 4.08) | 3.920 | 3.911 | no value: the low range has not settled in its window | pending |
 | startup from a 10 us / 1 ms ramp (at most 5 ms) | 1.06 ms / no value | 1.44 ms / no value | no value / no value | pending: the low range has not settled by the end of the bench's 2.5 ms window |
-| loop_stability (at most 20%) | 7.1% | 62.0% in one range | 2.1% | pending |
+| loop_stability (at most 20%, low / high range) | 0.2% / 1.5% | 62.0% / 2.1% | 7.1% / 2.8% | pending |
 | drift (at most 150 ppm/C) | 310 ppm/C at TC 15, FT 27 | code rails above 31 | a point does not settle | pending |
 | restart (at most 5 ms, a row of the project's own) | 0.38 to 1.09 ms over the corners | | | met |
 

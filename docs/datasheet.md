@@ -45,7 +45,7 @@ step and span, which come from `signoff sim signoff/drato.toml offset --corner t
 | start-up from a 10 us ramp to 1% of the final period | 1.06 ms; from a 1 ms ramp the period is still 13.8% off at 2.5 ms |
 | total power, high range | 295.1 nW |
 | line sensitivity, low range, 1.62 to 1.98 V | 951 ppm/V (4697 ppm/V at ff_hot) |
-| period overshoot after a one-LSB FT step | 7.1% at worst at tt (62% at ss_cold in one range) |
+| period overshoot after a one-LSB FT step | 0.2% low range, 1.5% high range (62% in the low range at ss_cold) |
 | restart after the branch current is forced to zero for 0.3 ms | 0.38 to 1.09 ms over the three corners |
 | FT step | 1.5% of R at FT = 0 (R at FT 0 is 27.9 MOhm) |
 | TC step over codes 3 to 28 | 2.36 to 2.91 mV of Vos, 63 mV of span |
