@@ -26,11 +26,11 @@ a line says otherwise, and name the command that made them.
 | R-1 drift bounded by curvature | `tools/eq7.py` (design calculation from block runs); ring bench; drift row | first cut at tt: eq. 7 with the ring at five temperatures and Vos from offset runs at 0, 27 and 70 C gives a best box of 219 ppm/C at code 10; the whole circuit gives 235 ppm/C at code 12 (settled drift bench): 16 ppm/C apart, inside the 30 ppm/C the calculation must hold before it is trusted. With Vos taken as PTAT from 27 C alone it gives 196 ppm/C (39 apart), so the calculation takes Vos at three temperatures | open: the new ring's VRING still falls, beta 2.2e-3/K at tt (target 1.0e-3); the drift row misses |
 | R-2 non-MIM charge | ring bench at every corner, 0, 27, 35, 70 C, both ranges | non-MIM share 12.8-16.4% at tt, 11.3-12.4% at ss_cold, 15-33% at ff_hot (was 44% at tt); Ceq 592 fF at tt, 27 C (`signoff sim ... ring --corner X`, ring commit b43163e) | partly answered: over 15% at tt, 70 C and at ff_hot, where the off legs' inner nodes leak |
 | R-3 logarithmic TC steps | offset bench prints every step, the span and the largest step over codes 3-28 | two-sided binary array: span 63.0 mV, steps 2.36-2.91 mV at tt; 59.7 mV and at most 3.00 mV at ss_cold; 69.3 mV and at most 3.24 mV at ff_hot (`signoff sim ... offset --corner X --samples 0`) | met at tt and ss_cold; ff_hot's largest step is 3.24 mV |
-| R-4 range ratio at fast corners | range_ratio row; `mirror_ratio` row (50 samples); ring bench's low minus high Ceq | mirror ratio moves 0.067% between ranges at 3 sigma (limit 0.3%); ring Ceq low minus high +0.48% at tt, 27 C, +1.58% at tt, 70 C, +1.67% at ff_hot, 27 C | open: the ring's charge still differs between ranges at ff and at 70 C; range_ratio as in CI's table |
+| R-4 range ratio at fast corners | range_ratio row; `mirror_ratio` row (50 samples); ring bench's low minus high Ceq | mirror ratio moves 0.067% between ranges at 3 sigma (limit 0.3%, clean-clone run); ring Ceq low minus high +0.48% at tt, 27 C, +1.58% at tt, 70 C, +1.67% at ff_hot, 27 C; range_ratio 3.920 at tt, 3.911 at ss_cold, no value at ff_hot (clean-clone run) | open: the ring's charge still differs between ranges, and the ratio now misses at ss_cold |
 | R-5 zero-current state after start | osc bench at the R-5 crossing (ss, 0 C, 1.62 V, res and cap low; scratch corner); restart row | the precharge's switch now latches off before its capacitor is grounded: the crossing runs at 44.58 kHz from 2.0 ms through RANGE up and back (scratch `signoff sim ... osc --corner r5`); VRING's peak 0.755 V against 0.646 V final | answered for the precharge's fault; the overshoot is not reduced, and the osc bench's post-processing can't time this start inside its window |
 | R-6 array leakage at ff, 70 C | `benches/core_leak.sp` (design run) | 65 pA on DL against 1.33 nA: 1.92 mV of Vos at ff_hot (target 0.5 mV); 0.05 mV at tt | open |
 | R-7 typed-in operating point | offset bench | the bench now runs the loop with the real string, core, filters and start-up (a diode NMOS stands in for the ring) and clamps the core at that point; code margin 12.5 at tt without mismatch | built; trim_coverage as in CI's table |
-| R-8 CI time | CI log prints each configuration's time; drift points of a stage in parallel | see the README | as in the README |
+| R-8 CI time | CI log prints each configuration's time; drift points of a stage in parallel | the clean-clone `signoff run` of commit 3870277 took 3986 s for its rows on 8 cores; the offset bench's 50 samples now solve a loop each | open: over the 60-minute target (pending `ci-time`) |
 | R-9 unsettled drift points | drift bench: a point counts when two consecutive 10-period windows agree within 100 ppm, or the run goes on (twice at most); the log prints each point's settling | first cut at tt: the old bench's 35 C point read 32089.6 Hz, the settled one 32159.6 Hz (final windows 32166-32168 Hz); box 201.7 against 234.9 ppm/C | built |
 | P-1 drift targets | ring bench, `tools/eq7.py` | beta 2.19e-3 (tt), 1.77e-3 (ss_cold), 2.57e-3 (ff_hot); Ceq rise 0-70 C +4.1% at tt with Ceq(35) 1.07% below the mean of the ends | open: targets missed at every corner |
 | P-2 TC span and steps | offset bench | see R-3 | met at tt |
