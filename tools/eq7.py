@@ -48,6 +48,18 @@ def resistance(r_nom, temp, sheet_ohm=SHEET["typical"]):
     return r_nom * (1 + tc1(sheet_ohm) * dt + TC2 * dt * dt)
 
 
+def lagrange(xs, ys, x):
+    """The polynomial through the points (xs, ys), at x."""
+    total = 0.0
+    for i, xi in enumerate(xs):
+        weight = 1.0
+        for j, xj in enumerate(xs):
+            if j != i:
+                weight *= (x - xj) / (xi - xj)
+        total += weight * ys[i]
+    return total
+
+
 # Ring
 
 @dataclass
@@ -89,15 +101,7 @@ class Ring:
 
     def _log(self, vring, temp, attr):
         temps = sorted(self.table)
-        values = [self._along_v(self.table[t], vring, attr) for t in temps]
-        total = 0.0
-        for i, ti in enumerate(temps):
-            weight = 1.0
-            for j, tj in enumerate(temps):
-                if j != i:
-                    weight *= (temp - tj) / (ti - tj)
-            total += weight * values[i]
-        return total
+        return lagrange(temps, [self._along_v(self.table[t], vring, attr) for t in temps], temp)
 
     def current(self, vring, temp):
         return math.exp(self._log(vring, temp, "i_a"))
@@ -159,14 +163,7 @@ class Offset:
         temps = list(self.by_temp)
         if len(temps) == 1:
             return vos_at(self.by_temp[temps[0]], temp, temps[0])
-        total = 0.0
-        for i, ti in enumerate(temps):
-            weight = 1.0
-            for j, tj in enumerate(temps):
-                if j != i:
-                    weight *= (temp - tj) / (ti - tj)
-            total += weight * self.by_temp[ti]
-        return total
+        return lagrange(temps, list(self.by_temp.values()), temp)
 
 
 def bisect(fn, lo, hi, steps):
