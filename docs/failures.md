@@ -189,3 +189,11 @@ swings between 13 and 46 kHz over the first 2.5 ms, and settles near 25 kHz afte
 tap is exactly R/4, so the ratio follows the ring's charge per cycle in the two ranges; the ring alone gives
 the low range 0.5% more charge at tt, 27 C, and 1.7% to 8% more at ff_hot, from the off legs' leaking inner
 nodes, and the high range's VRING sits 3 to 9 mV lower. The row stays pending.
+
+## Osc bench: its window is shorter than the start-up row's limit
+The osc bench switches RANGE up at 2.5 ms, so a start-up from a 1 ms ramp is measured only if it ends
+within 1.5 ms of the ramp's end, while the startup row allows 5 ms. With the redesign, tt from a 1 ms ramp
+gives no value in that window (13.8% off at 2.5 ms), and 2.01 ms with RANGE moved up to 5 ms
+(`signoff sim signoff/drato.toml osc --corner tt --at tramp=1m`, scratch copy, schematic). Not yet fixed:
+a longer timeline adds about 2.5 simulated ms to each of the bench's twelve corner runs, and ss_cold and
+ff_hot were not rerun with it.
