@@ -3,9 +3,10 @@ DRATO oscillator from a supply ramp, range switched up and back
 .include ../cells/drato_top.spice
 .include drive.inc
 
-* supply ramp length (the startup row sets it) and the range timeline
+* supply ramp length (the startup row sets it) and the range timeline: the low range runs 2.5 ms past
+* the ramp's end, so a 1 ms ramp leaves start-up as much time as a 10 us one
 .param tramp=100u
-.param tup=2.5m tdown=3.5m tstop=4.7m
+.param tup={tramp+2.5m} tdown={tramp+3.5m} tstop={tramp+4.7m}
 
 * supply of the IP, and of the load flip-flop apart
 vdd vdd 0 pwl(0 0 {tramp} {vdd})

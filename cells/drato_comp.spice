@@ -1,12 +1,12 @@
 * DRATO core compensation, precharge and input ripple filters
 
-* Precharge of o1 on a supply ramp. o1 is charged only by the OTA's nA output, and 17 pF x 0.42 V
-* would take 5 ms from 0 V. While PS is high, xcm couples the compensation node oc to VDD, so oc and
-* o1 sit at 0.27 x VDD after a ramp. The VRING-side current (mirrored from dl) pulls PS down once the
+* Precharge of o1 on a supply ramp. o1 is charged only by the OTA's nA output, and 8.4 pF x 0.42 V
+* would take 2.5 ms from 0 V. While PS is high, xcm couples the compensation node oc to VDD, so oc and
+* o1 sit at about 0.32 x VDD after a ramp. The VRING-side current (mirrored from dl) pulls PS down once the
 * OTA works; then xcm sits from VDD to VSS and oc no longer sees the supply. Once PSB rises, xl latches
 * PS at VSS, so xs1 is off before the slow xs2 grounds pm: a half-open xs1 emptied oc into pm (R-5).
 .subckt drato_comp_pre vdd vss oc dl
-xcm vdd pm sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ 6.5 pF: 0.27 of oc's 24 pF
+xcm vdd pm sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ 6.5 pF against oc's 8.4 pF: oc and o1 at about 0.32 x VDD after a ramp
 xs1 oc ps pm vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the ramp's 1 uA; long: off, it leaks < 1 pA from oc
 xs2 pm psb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pm at VSS after start; long: takes us, xs1 is off in ns
 xl ps psb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch: PS to VSS at once when PSB rises
@@ -19,8 +19,10 @@ cw_pm pm vss 5f
 .ends drato_comp_pre
 
 .subckt drato_comp VDD VSS VRES VRING INR INF O1 DL
-* dominant pole on o1: 17 pF of MOS capacitors behind 1.9 MOhm, whose zero (5 kHz) takes back
-* the phase of VRING's pole (ring resistance 7 MOhm, 4 pF): 2.3 kHz crossover, 85 deg margin at tt
+* dominant pole on o1: 8.4 pF of MOS capacitors behind 1.9 MOhm, whose zero (10 kHz) takes back
+* the phase of VRING's pole (ring resistance 6-9 MOhm, 4 pF). Six units, not twelve: after a ramp the
+* OTA's output recovers from 0 V at its adaptive tail's few nA, and half the capacitance halves that
+* time (averaged-ring loop runs: no overshoot after a one-LSB FT step at tt, ss_cold, ff_hot)
 xrz O1 oc VSS sky130_fd_pr__res_xhigh_po_0p35 l=260 $ 1.9 MOhm
 xcs0 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
 xcs1 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
@@ -28,12 +30,6 @@ xcs2 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=
 xcs3 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
 xcs4 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
 xcs5 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs6 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs7 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs8 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs9 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs10 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
-xcs11 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
 xpre VDD VSS oc DL drato_comp_pre $ O1 near its working level after a supply ramp
 
 * ripple filters at the input gates, equal on both sides (200 kHz)

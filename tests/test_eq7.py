@@ -107,6 +107,8 @@ def test_reads_the_benches_logs():
     assert ring.current(0.45, 70.0) == pytest.approx(8.98603e-9, rel=1e-9)
     vos = eq7.read_offset((CASES / "eq7_offset.txt").read_text())
     assert len(vos) == 32 and vos[10] == pytest.approx(0.08411113)
+    vos_mv = eq7.read_offset((CASES / "eq7_offset_mv.txt").read_text())
+    assert len(vos_mv) == 32 and vos_mv[0] == pytest.approx(0.1268918) and vos_mv[31] == pytest.approx(0.2089661)
 
 
 @pytest.mark.parametrize("name, reader", [

@@ -130,16 +130,19 @@ def read_ring(text):
 
 
 def read_offset(text):
-    """Vos in volts at codes 0..31 from the offset bench's printed `vos` table."""
-    block = re.search(r"Index\s+vos\s*\n-+\n((?:\d+\s+\S+\s*\n)+)", text)
+    """Vos in volts at codes 0..31 from the offset bench's printed table: `vos` in volts (first cut) or
+    `vos_mv` in millivolts, with or without the step column beside it."""
+    block = re.search(r"Index\s+(vos|vos_mv)\b[^\n]*\n-+\n((?:\d+\s+\S+[^\n]*\n)+)", text)
     if not block:
         raise Eq7Error("no vos table found")
-    rows = [line.split() for line in block.group(1).splitlines() if line.strip()]
+    scale = 1e-3 if block.group(1) == "vos_mv" else 1.0
+    rows = [line.split() for line in block.group(2).splitlines() if line.strip()]
     try:
-        vos = [float(value) for _, value in rows]
-    except ValueError:
+        index = [int(row[0]) for row in rows]
+        vos = [float(row[1]) * scale for row in rows]
+    except (ValueError, IndexError):
         raise Eq7Error("garbled vos table") from None
-    if [int(index) for index, _ in rows] != list(range(len(rows))) or len(vos) != 32:
+    if index != list(range(len(rows))) or len(vos) != 32:
         raise Eq7Error(f"the vos table must hold codes 0 to 31, found {len(vos)} rows")
     return vos
 

@@ -197,3 +197,27 @@ gives no value in that window (13.8% off at 2.5 ms), and 2.01 ms with RANGE move
 (`signoff sim signoff/drato.toml osc --corner tt --at tramp=1m`, scratch copy, schematic). Not yet fixed:
 a longer timeline adds about 2.5 simulated ms to each of the bench's twelve corner runs, and ss_cold and
 ff_hot were not rerun with it.
+
+## Design calculation on the redesign: F bows 2.2% at tt, falls 18% hot at ff, and no code reaches ss_cold
+Run: `tools/eq7.py` on the ring bench (`signoff sim signoff/drato.toml ring --corner C`) and on the offset
+bench without mismatch at 0, 27 and 70 C of each corner's process, supply and passives (scratch corners in a
+copy of the configuration, outside CI), string at 38.3 MOhm (FT 25), schematic, circuit of commit 2919717.
+The calculation first could not read the offset bench's table at all: the bench had moved to a `vos_mv`
+column with steps beside it, and the reader still looked for the first cut's `vos` in volts. Fix: the
+reader takes both, with a test case from the redesign's own log (`tests/cases/eq7_offset_mv.txt`).
+
+| corner | code chosen | predicted box | F at 0 / 35 / 70 C (Hz) | with a continuous code |
+|---|---|---|---|---|
+| tt | 16 | 324 ppm/C | 31847 / 32547 / 31817 | 251 ppm/C |
+| ss_cold | 31 (rail; F(0) - F(70) = -941 Hz there) | 551 ppm/C | 23791 / 24540 / 24732 | no code cancels the slope |
+| ff_hot | 0 (rail; +10.1 kHz at code 15) | 2771 ppm/C | 44051 / 43523 / 36154 | no code cancels the slope |
+
+At tt the calculation agrees with the whole circuit's redesign attempt 1 (310 ppm/C at TC 15) within
+14 ppm/C, and so holds on the redesign too. Causes, from the same block runs: (1) F bows up at mid
+temperature, 2.2% at tt: the ring's Ceq lies 0.7% below the chord of its ends at 27 C and 1.07% at 35 C
+(0.5856, 0.5915, 0.5934, 0.6119 pF at 0, 27, 35, 70 C), VRING falls 2.2e-3/K so Vos/VRING curves, and the
+resistor's tc2 adds about 0.3%; the bow alone is 251 ppm/C. (2) At ff_hot the ring's charge per cycle
+climbs steeply above 35 C (non-MIM share up to 37% at 70 C), so F falls 18% from 17.5 to 70 C. (3) At
+ss_cold the slope needs more offset slope than code 31 gives. None of this is a loop or bench matter: the
+ring's charge per cycle must be MIM-dominated and linear at every corner before a code can meet 150 ppm/C.
+Fix under way: ring attempt 2 (below, when recorded).
