@@ -221,3 +221,22 @@ climbs steeply above 35 C (non-MIM share up to 37% at 70 C), so F falls 18% from
 ss_cold the slope needs more offset slope than code 31 gives. None of this is a loop or bench matter: the
 ring's charge per cycle must be MIM-dominated and linear at every corner before a code can meet 150 ppm/C.
 Fix under way: ring attempt 2 (below, when recorded).
+
+## Start-up and loop: the redesign's loop settled slowly after a ramp
+Cause, from an averaged-ring loop run (scratch, outside CI: core, compensation, string and start cell on
+transistors, the ring replaced by its measured average I(VRING) from forced-VRING runs and its 4 pF decap):
+two large-signal effects, no small-signal one (no overshoot after a one-LSB FT step at tt, ss_cold or
+ff_hot). (1) The start cell's current copy still used the first cut's 0.7/20 units, so it copied 1/457 of
+M1 instead of 1/64; its KG node emptied in about 0.65 ms at ff_hot, and the kick held the current high while
+VRES overshot, so the OTA drove O1 to 0 V. (2) O1 then recovered through 17 pF at the OTA's adaptive tail
+current of a few nA. A third guess, a larger ripple filter on the VRES input so that both inputs lag alike,
+failed: the loop ran away to VDD or to zero current in the averaged run, and it was dropped.
+Fix: the copy is 16 of the mirror's 2/8 units in series (1/64 of M1), and the compensation has six MOS units
+instead of twelve (8.4 pF). Averaged run, 10 us / 1 ms ramp, to 0.2% of VRING: tt 0.47/1.37 ms before,
+0.33/1.34 after; ss_cold 0.87/1.77 before, 0.50/1.54 after; ff_hot 1.92/2.77 before, 1.01/1.93 after.
+Whole circuit after the fix (schematic, `signoff sim` one bench a corner, commit 848925c): start-up from
+10 us / 1 ms ramps 0.88/2.03 ms (tt), 1.01/2.21 ms (ss_cold), 1.61/2.57 ms (ff_hot); loop overshoot after
+the one-LSB FT step at most 3.1% (tt), 1.5% (ss_cold), 12.1% (ff_hot), against 62% at ss_cold before;
+restart 0.35 ms (ss_cold) and 1.11 ms (ff_hot). The osc bench's low range now runs 2.5 ms past the ramp's
+end, so a 1 ms ramp gets the same window as a 10 us one (the row's limit is 5 ms from the ramp's start).
+The startup and loop_stability rows are met at the three corners on these runs.
