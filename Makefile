@@ -4,8 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_TC := build/kit/xhigh_po_tc.spice
+# the layout script needs the klayout module: the kit's Python where it is set
+LAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+CORE_GDS := build/layout/drato_core.gds
 
-.PHONY: all kit sim test pytest signoff pending ring loopopen lsbench plots table clean
+.PHONY: all kit layout layout-png sim test pytest signoff pending ring loopopen lsbench plots table clean
 
 all: kit
 
@@ -15,17 +18,27 @@ kit: $(KIT_TC)
 $(KIT_TC): tools/xhigh_tc.py
 	$(PYTHON) tools/xhigh_tc.py --out $@
 
+# the drawn core, from its schematic's sizes (layout/drato_core.py)
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/drato_core.py cells/drato_core.spice
+	$(LAYOUT_PY) layout/drato_core.py --schematic cells/drato_core.spice --out $@
+
+# the layout's picture for the docs (generated; commit it with its generator)
+layout-png: $(CORE_GDS)
+	$(LAYOUT_PY) layout/plot.py $(CORE_GDS) docs/plots/drato_core_layout.png
+
 # whole oscillator at typical: frequencies, range switching, start-up
-sim: kit
+sim: kit layout
 	$(SIGNOFF) sim signoff/drato.toml osc --corner tt
 
 # everything that CI runs
-test: kit pytest signoff pending
+test: kit layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: kit
+signoff: kit layout
 	@set -e; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  echo "== signoff run $$config"; \

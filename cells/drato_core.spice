@@ -85,11 +85,8 @@ xno_2 O1 DL VSS drato_core_lu $ output, unit 3 of 3
 * side's current I/4
 xn2_0 PG O1 VSS drato_core_lu $ second stage, unit 1 of 1
 
-* wire estimates
-cw_pg PG VSS 10f
-cw_ts ts VSS 15f
-cw_o1 O1 VSS 5f
-cw_dl DL VSS 8f
-cw_vres VRES VSS 5f
-cw_vring VRING VSS 5f
+* No wire estimates: the core is drawn (layout/drato_core.py), and its extraction, with Magic's wire
+* capacitance, stands in for it in every whole-circuit run (signoff/drato.toml's layout key). The
+* estimates it had (PG 10f, ts 15f, O1 5f, DL 8f, VRES 5f, VRING 5f) were ideal capacitors that LVS
+* can't match to a drawing.
 .ends drato_core
