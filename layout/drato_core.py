@@ -574,8 +574,12 @@ def place(sizes, cols, dr):
     wells = []
     for block in blocks:
         first = True
+        # the array's rows on one pitch, so that mirrored rows lie equally far from the centre row
+        arr = [r.extent() for r in block if r.name.startswith("array")]
         for row in block:
             lo, hi = row.extent()
+            if row.name.startswith("array"):
+                lo, hi = min(e[0] for e in arr), max(e[1] for e in arr)
             if prev_hi is None:
                 row.y = -lo
             else:

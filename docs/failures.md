@@ -197,3 +197,39 @@ gives no value in that window (13.8% off at 2.5 ms), and 2.01 ms with RANGE move
 (`signoff sim signoff/drato.toml osc --corner tt --at tramp=1m`, scratch copy, schematic). Not yet fixed:
 a longer timeline adds about 2.5 simulated ms to each of the bench's twelve corner runs, and ss_cold and
 ff_hot were not rerun with it.
+
+## Core layout: ties only at the row ends break Magic's latch-up rules
+The first drawing of `drato_core` (`layout/drato_core.py`) tied each row's well or substrate at its two ends
+only. Magic's full rules want every P diffusion within 15 um of an N tap (LU.3: 1408 places in the 93 um array
+rows and the 133 um mirror row) and every N diffusion within 15 um of a P tap (LU.2: the load row). The
+kit's KLayout deck does not check it. Fix: a tie strip above every row, at most about 3 um from any diffusion.
+
+## Core layout: poly-cut bands of neighbouring rows 0.13 um apart
+Each row's gate lanes sit under one npc band; with one lane pitch (0.5 um) between the top lane of one row and
+the bottom lane of the next, the bands were 0.13 um apart (npc.2 wants 0.27). Fix: the tie strip now lies
+between the rows, 0.6 um from the lanes on either side, and the bands are 0.83 um apart.
+
+## Core layout: array rows on unequal pitches moved the centroids
+Rows with more gate lanes were taller, so mirrored rows lay at unequal distances from the centre row and the
+TC0 group's centroid sat 0.13 um off the array's centre (`tests/test_layout.py`). Fix: the array's rows share
+one pitch, that of the tallest.
+
+## Core LVS: the schematic's wire estimates are ideal capacitors
+LVS refused `cells/drato_core.spice` while it held cw_pg, cw_ts, cw_o1, cw_dl, cw_vres and cw_vring. Fix:
+the drawn core's schematic drops them; the whole-circuit runs simulate the extraction (layout key in
+`signoff/drato.toml`), whose wiring capacitance is Magic's.
+
+## Core extraction: the schematic's multi-finger groups are simulated in the wrong model bin
+ngspice picks the kit's pfet_01v8 bin by the instance's total w, not by w/nf. At l = 0.5 um, VSG 0.6 V, tt,
+one 1 um finger carries 0.746 nA when written as w=1..3 (with nf = w), 1.095 nA as w=4..7 and 0.389 nA as
+w >= 8: the schematic's base groups, the VRING-side groups and xa3, xa4 are simulated as fingers half as
+strong as xa0, xa1, and xa2's fingers 1.5 times as strong. The drawing is 1 um fingers, extracted as w=1 each,
+so every finger is in the w = 1 bin. Measured on the core alone (`benches/core_offset.sp`, signoff/drato_core.toml):
+VRING - VRES at TC 16 is 168.9 mV on the schematic and 180.7 mV extracted at tt (ss_cold 159.0 / 170.5 mV),
+about nUT ln(37.2/27.9) from the two sides' strength ratios. Not fixed: the schematic's binary weights and
+design offset follow from the wrong bins and need to be read again on the extraction (offset and drift rows).
+
+## Core extraction: slow to load, and DC below 0.45 V converges only by gmin stepping
+The extracted core has 1974 MOSFETs, one a finger. ngspice spends 60 to 90 s expanding it (about 1.7 GB), and
+a DC sweep of VRING below 0.45 V needed gmin stepping at every point (ten minutes a run). Fix: the core's
+bench sweeps 0.46 to 0.60 V only, around the offset at every corner.
