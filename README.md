@@ -105,6 +105,7 @@ every failing item stands in `signoff/pending` with its reason, as it does today
 | `make test` | all of CI: the project's own tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make ring` | the ring alone: the VRING for 32 and 128 kHz, charge per cycle, its non-MIM share and the VRING step on a RANGE edge at 0, 27, 35 and 70 C |
 | `make table` | copies the last run's table of results into this file |
+| `make layout` | draws the core, `build/layout/drato_core.gds`, from `cells/drato_core.spice`'s sizes (`layout/drato_core.py`); `make layout-png` redraws `docs/plots/drato_core_layout.png` |
 
 ## Design calculation
 
@@ -131,6 +132,7 @@ configuration's wall time.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `drato_top` holds only the hierarchy |
 | benches/ | ngspice decks, one a sign-off bench |
+| layout/ | the core's layout script (klayout.db, every device and wire placed by the script) and its picture generator |
 | tools/ | the resistor-coefficient generator, waveform measurements, the drift bench and its TC crossing, the eq. 7 design calculation, the table generator |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -233,3 +233,15 @@ design offset follow from the wrong bins and need to be read again on the extrac
 The extracted core has 1974 MOSFETs, one a finger. ngspice spends 60 to 90 s expanding it (about 1.7 GB), and
 a DC sweep of VRING below 0.45 V needed gmin stepping at every point (ten minutes a run). Fix: the core's
 bench sweeps 0.46 to 0.60 V only, around the offset at every corner.
+
+## Whole circuit on the extracted core: nine times slower a step
+With the core's layout key in `signoff/drato.toml`, the osc deck at tt (its own run, cut to 1.5 ms in a scratch
+copy, one core each) took 670 s instead of 71 s: 73 s of netlist expansion against 2 s, and 591 s of
+transient against 68 s for about the same number of time points (11277 and 10924), at 2.4 GB against
+0.33 GB. The extraction has 2070 MOSFETs against the schematic's 114. The whole osc bench (four runs of 4.7 ms
+a corner) was not run on it. Over 1.2 to 1.5 ms, before the low range has settled, the extracted circuit ran
+at 31.39 kHz and the schematic at 33.72 kHz (the schematic's settled row figure is 32.40 kHz at tt).
+Wider fingers for the VRING-side unit would cut the devices but not keep the offset: single fingers of
+l = 0.5 um at VSG 0.6 V carry 0.746, 0.178 and 0.105 nA/um at w = 1, 4 and 9 um (27 C), and a w = 4 finger's
+strength over four 1 um fingers is 0.73, 0.95 and 1.32 at 0, 27 and 70 C: about -10, -2 and +11 mV of Vos
+(nUT ln of the ratio), a non-PTAT term the TC code would have to absorb. Not changed.
