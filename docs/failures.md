@@ -288,3 +288,23 @@ Wider fingers for the VRING-side unit would cut the devices but not keep the off
 l = 0.5 um at VSG 0.6 V carry 0.746, 0.178 and 0.105 nA/um at w = 1, 4 and 9 um (27 C), and a w = 4 finger's
 strength over four 1 um fingers is 0.73, 0.95 and 1.32 at 0, 27 and 70 C: about -10, -2 and +11 mV of Vos
 (nUT ln of the ratio), a non-PTAT term the TC code would have to absorb. Not changed.
+
+## Crossings: the low range stops at ff, 70 C, 1.62 V
+Runs: the osc bench and the offset bench (`--samples 0`) through `signoff sim` from `[[corner]]`s in a
+scratch copy of the configuration, outside CI, schematic, commit 8868d44.
+
+| crossing | osc: low / high range, ratio, start-up | offset bench |
+|---|---|---|
+| ss, 0 C, 1.62 V, R and C low | 47.31 / 184.19 kHz, 3.893, 0.81 ms | centre 158.8 mV |
+| ff, 70 C, 1.62 V, R and C low | low range 11% off its final period at 2.6 ms: no figure | centre 186.9 mV |
+| ff, 70 C, 1.62 V, R and C high | no low-range period after 1 ms; the high range runs (52 periods in 1 ms) | loop not settled in 3 ms: no figure |
+| sf, 27 C, 1.8 V | 34.11 / 134.32 kHz, 3.938, 1.00 ms | centre 167.7 mV |
+| fs, 27 C, 1.8 V | 31.31 / 126.71 kHz, 4.047, 1.31 ms | centre 166.0 mV |
+
+Cause of the stop at ff, 70 C, 1.62 V, high R and C: not the start-up or compensation change, since the
+circuit of commit 2919717 stops there too (its osc run: one edge in its low-range window). In the averaged
+loop the low range settles at VRING = 0.41 V there, where the ring's leakage is a large share of its
+current (ring attempt 2 found the low-VT pull-ups' off current to be the main leak at ff, 70 C). The offset
+bench's loop at that crossing settled with twelve compensation units and moved 4.0 mV in its last 0.5 ms
+with six; the averaged loop with the measured ring shows no overshoot with either, so the slow settling is
+of the bench's diode stand-in and was not pursued further. Open: rerun with ring attempt 2.
