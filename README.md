@@ -123,6 +123,24 @@ and its box drift. Give it Vos at 0, 27 and 70 C: taken as PTAT from one tempera
 first cut's prediction 39 ppm/C away from the whole circuit, and with three temperatures 16 ppm/C
 (`docs/failures.md`). The string's R at an FT code comes from `tools/drift.py`'s `string_resistance`.
 
+Run on the redesign at each corner (ring bench per corner, offset bench at 0, 27 and 70 C of each corner's
+process, supply and passives from scratch corners, string at 38.3 MOhm; schematic, commit 2919717), it
+predicts: tt, code 16, 324 ppm/C (the whole circuit's drift bench gave 310 ppm/C at TC 15, 14 ppm/C apart),
+and 251 ppm/C even with a continuous code, from a 2.2% bow of F at mid temperature; ss_cold, the code rails at
+31 (551 ppm/C); ff_hot, the code rails at 0 (2771 ppm/C), as the ring's charge per cycle climbs above 35 C.
+The drift row can't be met by trimming this ring (`docs/failures.md`).
+
+## Layout
+
+The matched core (mirror, OTA input pair with the TC array, load mirror, switches and TC inverters) is
+drawn by `layout/drato_core.py` from the schematic's sizes: each TC group's two sides share one centroid in
+a point-symmetric 17 x 3 grid with dummies, the mirror and load units in common-centroid rows, a tie strip on
+every row. `signoff run signoff/drato_core.toml` (in CI) judges its DRC (KLayout's deck and Magic's full
+rules), LVS, extraction and one row on the core alone, and plants one layout fault. The whole-circuit rows
+still simulate the schematic: the flat extraction is about nine times slower a step (`signoff/pending`).
+
+![Core layout](docs/plots/drato_core_layout.png)
+
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`; its log prints each
 configuration's wall time.
 
