@@ -33,6 +33,13 @@ foreach t 0 27 35 70
       set ftgt = 32e3
       set vv = 0.62
       set vb = 0.68
+      * after the first temperature, start beside the last one's VRING: a secant from 0.62 V overshot
+      * to a VRING too slow for the window at ff, 70 C
+      if $t > 0
+        set vv = $v32
+        let vbn = $v32 - 0.03
+        set vb = "$&vbn"
+      end
     else
       set ftgt = 128e3
       set vv = $v32
@@ -47,8 +54,9 @@ foreach t 0 27 35 70
       reset
       option temp=$t
       let thr = $vv / 2
-      * leave room for eight periods down to 0.2 of the target at the first two points, 0.75 after
-      let tst = 10e-6+11/$ftgt
+      * leave room for eight periods down to 0.2 of the target at the first two points; after them,
+      * twenty periods, since a ring of high-VT pull-ups may take a few periods more to start from the ramp
+      let tst = 10e-6+20/$ftgt
       if k < 2
         let tst = 10e-6+40/$ftgt
       end

@@ -197,3 +197,44 @@ gives no value in that window (13.8% off at 2.5 ms), and 2.01 ms with RANGE move
 (`signoff sim signoff/drato.toml osc --corner tt --at tramp=1m`, scratch copy, schematic). Not yet fixed:
 a longer timeline adds about 2.5 simulated ms to each of the bench's twelve corner runs, and ss_cold and
 ff_hot were not rerun with it.
+
+## Ring attempt 2: leakage and buffer charge removed, VRING's slope worse
+Cause of attempt 1's bowed and corner-dependent charge per cycle, found with split VRING feeds on a
+scratch copy of the ring bench's circuit (schematic, low range, VRING held at the 32 kHz value, six
+periods): at ff, 70 C (0.467 V) the ring drew 317 fC a cycle against 207 fC of MIM; the on legs' headers
+carried 289 fC, the starved buffer 22 fC (7%), the off legs' headers 5 fC. The low-VT 0.42/1 um pull-up
+switch leaks 0.73 nA at VSG = 0 there (dc, same corner; it passes 227 nA at VSG = 0.37 V), and an on
+leg's pull-up leaks into its own output while the output is held low, about half of each period: 5 x 0.66
+nA / 2 = 52 fC a cycle, a sixth of the charge, growing exponentially with temperature. At tt, 27 C the
+headers carried 360 fC against 320 fC of MIM and the buffer 9.6 fC. Any low-VT PMOS passes only 300-450
+times its VSG = 0 current at VSG = 0.37 V at ff, 70 C (L = 1 to 16 um, stacks of two or three alike);
+a high-VT 0.42/0.15 um one 3400 times (off 1.8 pA, dc).
+
+Change (cells/drato_ring.spice): pull-up switch high-VT 1/0.15 um; pull-down switch low-VT 0.42/0.15 um,
+to bring the rising trip down to meet the later falling one; headers L = 10 um and footers 3 x 11 um,
+stronger, to pull VRING back down after the high-VT switch raised it by about 0.1 V; the output buffer two
+plain inverters with a dead band (high-VT PMOS, standard NMOS), no starving units. The ring bench's VRING
+search now starts each temperature beside the last one's VRING (from 0.62 V its secant overshot to 0.39 V
+at ff, 70 C) and gives the search's later points twenty periods (one tt point did not start in eleven).
+
+Figures, `signoff sim signoff/drato.toml ring --corner C`, schematic, before (attempt 1) / after:
+
+| figure | target | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ceq_bow_35 | within 0.3% | -1.07% / -0.12% | -0.15% / -0.01% | -6.66% / -0.69% |
+| ceq_rise_0_70 | 0 to 4% | 4.1% / 0.84% | 1.1% / 0.51% | 25.6% / 2.8% |
+| non-MIM share, low range, 0 to 70 C | at most 15% | 13.0-16.4% / 11.9-12.6% | 11.4-12.4% / 10.6-11.0% | 15.7-32.9% / 13.4-15.7% |
+| ceq_range_diff, worst of 0-70 C | at most 0.5% | 1.58% / 0.57% | 0.49% / 0.30% | 7.97% / 1.47% |
+| beta_vring | at most 1.2e-3/K | 2.19e-3 / 3.28e-3 | 1.77e-3 / 2.71e-3 | 2.57e-3 / 3.71e-3 |
+| VRING for 32 kHz, 0 / 70 C | 0.45 to 0.8 V | 0.664-0.568 / 0.709-0.560 | 0.782-0.689 / 0.810-0.668 | 0.561-0.467 / 0.605-0.464 |
+| ring current, 32 kHz, 27 C | at most attempt 1's at tt | 11.84 / 12.04 nA | 15.81 / 15.79 nA | 9.11 / 8.93 nA |
+| VRING step on a RANGE edge, worst | at most 30 mV | 29.5 / 21.1 mV | 32.9 / 21.6 mV | 27.2 / 19.3 mV |
+
+Met: the bow at tt and ss_cold, the non-MIM share at tt and ss_cold, the range difference at ss_cold, the
+RANGE step. Not met: VRING at ss, 0 C (0.810 V, 10 mV over), the bow and
+the non-MIM share at ff, 70 C (what remains there grows with temperature: the low-VT pull-downs' and the
+off legs' headers' leakage, not yet split), the range difference at ff, 70 C and slightly at tt, 70 C, the
+current at tt by 1.7%, and beta, which is now worse: the high-VT switch's trip falls with temperature
+faster than the low-VT one's, and the stronger headers sit deeper below their zero-TC point. VRING's
+slope is the next attempt's subject (the trip set by a ratio of VRING, or current-setting devices nearer
+their zero-TC point); eq. 7 has not been run on this ring yet.
