@@ -234,7 +234,7 @@ Met: the bow at tt and ss_cold, the non-MIM share at tt and ss_cold, the range d
 RANGE step. Not met: VRING at ss, 0 C (0.810 V, 10 mV over), the bow and
 the non-MIM share at ff, 70 C (what remains there grows with temperature: the low-VT pull-downs' and the
 off legs' headers' leakage, not yet split), the range difference at ff, 70 C and slightly at tt, 70 C, the
-current at tt by 1.7%, and beta, which is now worse: the high-VT switch's trip falls with temperature
-faster than the low-VT one's, and the stronger headers sit deeper below their zero-TC point. VRING's
+current at tt by 1.7%, and beta, which is now worse, probably because the high-VT switch's trip falls with temperature
+faster than the low-VT one's and the stronger headers sit further below their zero-TC point (not split by a run). VRING's
 slope is the next attempt's subject (the trip set by a ratio of VRING, or current-setting devices nearer
 their zero-TC point); eq. 7 has not been run on this ring yet.
