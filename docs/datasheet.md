@@ -14,9 +14,10 @@ Because both sides move, the steps are nearly equal (2.4 to 2.9 mV over codes 3 
 codes 3 to 28 span about 63 mV around 166 mV, where a one-sided binary array of the same steps would span
 about 40 mV.
 
-This is a first cut. Every figure below comes from simulation of the schematic netlists (kit devices,
-estimated wire loads), at the run named beside it; nothing is drawn or extracted yet, and the production
-trim procedure is preliminary until the calibration controller exists.
+This is a first cut. Every figure below comes from simulation of the schematic netlists (kit devices;
+estimated wire loads outside the core), at the run named beside it. The core is drawn (README, "Layout")
+and its own row is judged on its extraction, but the whole-circuit figures are not yet from the extracted
+core, and the production trim procedure is preliminary until the calibration controller exists.
 
 ## Pins
 
@@ -34,19 +35,20 @@ through it.
 
 ## Characteristics at tt, 27 C, 1.8 V, default codes
 
-Every figure is from one clean-clone `signoff run signoff/drato.toml` (schematic netlists), except the TC
-step and span, which come from `signoff sim signoff/drato.toml offset --corner tt --samples 0`.
+Every figure is from the clean-clone `.ci/run` of commit cf9bc22 (`signoff run signoff/drato.toml`,
+schematic netlists), except the TC step and span, which come from `signoff sim signoff/drato.toml offset
+--corner tt --samples 0` (commit 2919717, the same core).
 
 | quantity | value |
 |---|---|
-| low-range frequency | 32.40 kHz |
-| high-range frequency | 127.0 kHz |
-| high-to-low ratio | 3.920 |
-| start-up from a 10 us ramp to 1% of the final period | 1.06 ms; from a 1 ms ramp the period is still 13.8% off at 2.5 ms |
-| total power, high range | 295.1 nW |
-| line sensitivity, low range, 1.62 to 1.98 V | 951 ppm/V (4697 ppm/V at ff_hot) |
-| period overshoot after a one-LSB FT step | 0.2% low range, 1.5% high range (62% in the low range at ss_cold) |
-| restart after the branch current is forced to zero for 0.3 ms | 0.38 to 1.09 ms over the three corners |
+| low-range frequency | 33.40 kHz |
+| high-range frequency | 131.2 kHz |
+| high-to-low ratio | 3.927 |
+| start-up to 1% of the final period, from the ramp's start | 0.60 ms from a 10 us ramp, 1.72 ms from a 1 ms ramp (at most 1.97 ms over the corners) |
+| total power, high range | 317.6 nW |
+| line sensitivity, low range, 1.62 to 1.98 V | 1015 ppm/V (4889 ppm/V at ss_cold, near the 5000 ppm/V limit) |
+| period overshoot after a one-LSB FT step | 0.2% low range, 1.9% high range (at most 4.8% over the corners) |
+| restart after the branch current is forced to zero for 0.3 ms | 0.30 ms (0.15 to 0.56 ms over the three corners) |
 | FT step | 1.5% of R at FT = 0 (R at FT 0 is 27.9 MOhm) |
 | TC step over codes 3 to 28 | 2.36 to 2.91 mV of Vos, 63 mV of span |
 
@@ -71,8 +73,8 @@ chosen before the frequency trim tilts the compensation once FT moves the curren
 
 ## Plots
 
-Both plots show the first cut's circuits and have not been made again for the redesign.
+Both plots are of the circuit of commit cf9bc22 at tt (schematic): the ring bench (`signoff sim ... ring --corner tt`) and the osc bench's 1 ms-ramp run (`signoff sim ... osc --corner tt`), drawn by `make plots`.
 
 ![Ring alone: frequency and charge per cycle over VRING](plots/ring_f_vring.png)
 
-![Start-up from a 1 ms supply ramp, RANGE switched up at 3.5 ms and back at 5 ms](plots/startup_tt.png)
+![Start-up from a 1 ms supply ramp, RANGE switched up at 3.5 ms and back at 4.5 ms](plots/startup_tt.png)

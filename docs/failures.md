@@ -365,3 +365,19 @@ is the bow of F from VRING's fall (beta 3.3e-3/K at tt, worse than before) throu
 resistor's tc2. The osc bench with ring attempt 2 at tt (schematic, `signoff sim ... osc --corner tt`):
 33.40 kHz low range, ratio 3.927, start-up 0.60 / 1.72 ms from 10 us / 1 ms ramps. Ring attempt 2 is in
 the circuit; the whole-circuit drift row on it is drift redesign attempt 2.
+
+## Drift, redesign attempt 2: 234.5 ppm/C at tt with ring attempt 2; the code still rails at ss_cold and ff_hot
+Run: the drift row in the clean-clone `.ci/run` of commit cf9bc22 (schematic; ring attempt 2, six
+compensation units, the start cell's copy on the mirror's unit).
+- tt: FT 25 read 33574.5 Hz at 27 C, FT 30, probes TC 8 and 23, TC 17, FT 29: 31475.8, 31832.1, 31997.1,
+  31931.5, 31532.6 Hz at 0, 17.5, 35, 52.5, 70 C, box 234.5 ppm/C (attempt 1: 310 ppm/C). The design
+  calculation gave 222 ppm/C at code 18 at FT 25's resistance, 13 ppm/C away. The points now settle in 0.25
+  to 0.8 ms (attempt 1: up to 3.6 ms). What is left is a bow of 1.6% at mid temperature: VRING's fall
+  (beta 3.3e-3/K) through Vos/VRING and the resistor's tc2.
+- ss_cold: FT 10; F(0) - F(70) is -3017 Hz at TC 8 and -1661 Hz at TC 23: the code rails above 31.
+- ff_hot: FT 55; F(0) - F(70) is +1748 Hz at TC 8 and +4286 Hz at TC 23 (30616 Hz at 0 C, 26330 Hz at
+  70 C): the code rails below 0. The calculation had put ff_hot at code 2, but at FT 25's resistance;
+  trimmed to 32 kHz the string is 1.4 times longer, the current smaller, and the ring's leakage at 70 C a
+  larger share. The calculation must take each corner's trimmed FT next.
+Not met. One attempt on the redesigned circuit is left; what it needs is a flatter VRING (a trip point that
+follows a ratio of VRING) and a TC span that reaches ss_cold and ff_hot.
