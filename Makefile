@@ -29,7 +29,7 @@ layout-png: $(CORE_GDS)
 	$(LAYOUT_PY) layout/plot.py $(CORE_GDS) docs/plots/drato_core_layout.png
 
 # whole oscillator at typical: frequencies, range switching, start-up
-sim: kit layout
+sim: kit
 	$(SIGNOFF) sim signoff/drato.toml osc --corner tt
 
 # everything that CI runs

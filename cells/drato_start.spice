@@ -6,7 +6,7 @@
 
 .subckt drato_start VDD VSS PG
 * copy of the branch current: 16 of the core's mirror units (2/8) in series, 1/64 of M1's four in parallel
-* (0.16 nA low range, 0.6 nA high at tt): the KG pull-down must empty KG within 0.2 ms of the loop starting
+* (by ratio 0.16 nA low range, 0.6 nA high): the KG pull-down must empty KG within 0.2 ms of the loop starting
 xc1 c1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy, unit 1 of 16
 xc2 c2 PG c1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy, unit 2 of 16
 xc3 c3 PG c2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy, unit 3 of 16

@@ -23,8 +23,8 @@ left joins them):
 
 Each row is a stack of horizontal lanes: gate lanes (li1, gates strapped in poly to them) above and below,
 source/drain lanes (met2, met1 stubs from every diffusion) over the devices. Every lane leaves the row on the
-left in met2 and meets its net's met3 riser with a via2. Wells are tied at each row's ends; the substrate has
-one tie net, VSS. Every port is labelled on its met3 riser.
+left in met2 and meets its net's met3 riser with a via2. Wells and substrate are tied at each row's ends and
+in a tie strip above every row (Magic's latch-up rules); the substrate has one tie net, VSS. Every port is labelled on its met3 riser.
 """
 import argparse
 import math
