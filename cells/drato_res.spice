@@ -5,8 +5,8 @@
 * set by the whole oscillator's 24.69 kHz at 49.7 MOhm (tt, TC 16, x = 0.28 with the two-sided array)
 * Every segment is split 1:3 across the range tap, so the tap is at R/4 at every FT code.
 
-* Trim switch: NMOS, gate high shorts the segment; sources sit at least 0.2 V above VSS in the low range,
-* so an off switch is held at VGS < -0.2 V and leaks far below 0.1% of the branch current
+* Trim switch: NMOS, gate high shorts the segment. Off, its source is 0.39 VRES or more above VSS (low range)
+* and it spans its own segment only: channel and junctions leak <= 0.02% of the branch current (ff, 70 C)
 .subckt drato_res_switch a b gate vss
 xm a gate b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends drato_res_switch
@@ -76,8 +76,8 @@ xlfb lfa lfb VSS sky130_fd_pr__res_xhigh_po_0p35 l=945.58
 xlfc lfb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=945.58
 
 * range switch: RANGE high grounds the tap (128 kHz). Two long devices in series: off in the low range with
-* 0.3 V across, the stack keeps its leakage below 0.1% of the branch current at ff, 70 C; on, their 20 kOhm
-* is 0.15% of R/4
+* 0.75 VRES across, the stack leaks 0.03% of the branch current at ff, 70 C, VRES 0.15 V (benches/leak.sp);
+* on, their 20 kOhm is 0.15% of R/4
 xr1 tap RANGE rmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr2 rmid RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
