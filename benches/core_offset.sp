@@ -27,9 +27,10 @@ xdut vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 vres vring o1 dl drato_core
 
 .control
 set num_threads=1
-* 3 mV steps over the offsets of every corner (schematic 159 to 189 mV, drawn about 12 mV more): linear
-* interpolation over 3 mV of an exponential in n UT (about 35 mV) is within 0.05 mV. Below 0.45 V the
-* extracted core needs gmin stepping at every point (ten minutes a run)
+* DC iteration limits above the default 100/50: with them the extracted core's points need no gmin stepping
+option itl1=400 itl2=400
+* 3 mV steps over the offsets of every corner (schematic 159 to 189 mV): linear interpolation over 3 mV of
+* an exponential in n UT (about 35 mV) is within 0.05 mV
 dc vring 0.46 0.60 3m
 meas dc vring_x when i(vo1)=0
 let vos_mv = (vring_x - 0.33)*1000

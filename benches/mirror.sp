@@ -20,6 +20,8 @@ vih ih 0 {i_high}
 
 .control
 set num_threads=1
+* DC iteration limits above the default 100/50, where every point of the sweep fell back to gmin stepping
+option itl1=400 itl2=400
 op
 let vs = v(vdd)
 let il = v(il)

@@ -37,6 +37,9 @@ vco1 no1 0 0
 
 .control
 set num_threads=1
+* DC iteration limits: with the default 100/50 every point of the code sweeps fell back to gmin
+* stepping, and a sample took 225 s at tt; with 400 the same figures (within 0.1 uV) took 8.5 s
+option itl1=400 itl2=400
 * the loop's working point: the end of a 3 ms run, settled if it moved less than 0.5 mV over its last 0.5 ms
 tran 2u 3m 0 20u
 let n = length(time)

@@ -46,7 +46,8 @@ xmt_3 ts PG VDD drato_core_mu $ tail, unit 4 of 4
 *   Vos = n UT ln(3 x 36 x (15 + TC) / (15 + 31 - TC))
 * steps <= 3 mV over codes 3-28, span about 63 mV, centre n UT ln(108) at TC 15.5. K (the VRING-side unit's
 * fingers) moves the centre: one finger more is n UT ln((K+1)/K), 1 mV. Each group is one multi-finger device
-* with its drains shared between fingers: few drain instances and no field-edge perimeter on DL.
+* with its drains shared between fingers: few drain instances and no field-edge perimeter on DL. ngspice
+* runs in its HSPICE-compatible mode (the kit's spinit), which bins a group by its finger's width, as drawn.
 xpa O1 INR ts ts sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=15 ad=4.35 as=4.35 pd=24.7 ps=24.7 $ VRES side, base: 15 units
 xa0 O1 ga0 ts ts sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VRES side, on while TC0 is low: 1 unit
 xa1 O1 ga1 ts ts sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ VRES side, on while TC1 is low: 2 units
@@ -85,8 +86,7 @@ xno_2 O1 DL VSS drato_core_lu $ output, unit 3 of 3
 * side's current I/4
 xn2_0 PG O1 VSS drato_core_lu $ second stage, unit 1 of 1
 
-* No wire estimates: the core is drawn (layout/drato_core.py), and its extraction, with Magic's wire
-* capacitance, stands in for it in every whole-circuit run (signoff/drato.toml's layout key). The
-* estimates it had (PG 10f, ts 15f, O1 5f, DL 8f, VRES 5f, VRING 5f) were ideal capacitors that LVS
-* can't match to a drawing.
+* No wire estimates: the core is drawn (layout/drato_core.py), and LVS can't match an ideal capacitor to
+* a drawing. The estimates it had were PG 10f, ts 15f, O1 5f, DL 8f, VRES 5f, VRING 5f; the extraction
+* holds Magic's wire capacitance instead.
 .ends drato_core

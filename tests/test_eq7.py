@@ -67,16 +67,36 @@ def test_ptat_offset_cancels_the_slope_and_the_code_is_chosen_either_way():
     print("checking the chosen code in a rising and a falling Vos table")
     ring = fake_ring()
     table = [0.05 + 0.006 * code for code in range(32)]
-    best, d = eq7.best_code(ring, 50e6, eq7.offsets({27.0: table}), 2000.0)
+    best, d, _ = eq7.best_code(ring, 50e6, eq7.offsets({27.0: table}), 2000.0)
     finite = [c for c in d if math.isfinite(d[c])]
     assert min(abs(d[c]) for c in finite) == pytest.approx(abs(d[best.code]))
     assert d[min(finite)] < 0 < d[max(finite)]
     assert best.drift_ppm < 200
-    reversed_best, _ = eq7.best_code(ring, 50e6, eq7.offsets({27.0: table[::-1]}), 2000.0)
+    reversed_best, _, _ = eq7.best_code(ring, 50e6, eq7.offsets({27.0: table[::-1]}), 2000.0)
     assert table[::-1][reversed_best.code] == pytest.approx(table[best.code])
     continuous = eq7.best_continuous(ring, 50e6, table[0], table[-1], 27.0, 2000.0)
     assert continuous is not None
     assert continuous[1].drift_ppm <= best.drift_ppm + 1e-9
+
+
+def test_trimmed_r_puts_f_on_target():
+    print("checking the trimmed R: F(27 C) on 32 kHz, and R against 1 / (F Ceq) with Vos = 0")
+    ring = fake_ring()
+    none = eq7.Offset({27.0: 0.0})
+    r = eq7.trimmed_r(ring, 40e6, none, 2000.0, 32e3)
+    # with Vos = 0, F = 1 / (R(27) Ceq): R(27) = 1 / (32 kHz 0.5 pF) = 62.5 MOhm
+    assert eq7.resistance(r, 27.0) == pytest.approx(62.5e6, rel=2e-3)
+    _, f = eq7.operating_point(ring, eq7.resistance(r, 27.0), 0.0, 27.0)
+    assert f == pytest.approx(32e3, rel=1e-6)
+    # an offset of a fifth of VRING needs about a fifth less R
+    r_vos = eq7.trimmed_r(ring, 40e6, eq7.Offset({27.0: 0.1}), 2000.0, 32e3)
+    assert 0.7 < r_vos / r < 0.9
+    table = [0.05 + 0.006 * code for code in range(32)]
+    best, _, r_best = eq7.best_code(ring, 50e6, eq7.offsets({27.0: table}), 2000.0, 32e3)
+    _, f_best = eq7.operating_point(ring, eq7.resistance(r_best, 27.0), table[best.code], 27.0)
+    assert f_best == pytest.approx(32e3, rel=1e-6)
+    with pytest.raises(Eq7Error):
+        eq7.trimmed_r(ring, 40e6, none, 2000.0, 5e6)
 
 
 def test_ptat_offset():

@@ -10,8 +10,12 @@ R(T) carries the kit's body coefficient of res_xhigh_po (tc1 as its expression o
 tc2, tnom 25 C). Vos(TC, T) comes from the offset bench's tables: PTAT from one temperature, or
 interpolated through several.
 
+With --trim-khz, R is trimmed for each code as the drift bench trims FT: the string's R at 25 C is
+the one that puts F(27 C) on the target (a continuous FT), --r-mohm being only the search's start.
+
 Usage:
   python3 tools/eq7.py --ring RING_LOG --offset OFFSET_LOG@27 [--offset LOG@70 ...] --r-mohm 49.7 [--res high]
+                       [--trim-khz 32]
 """
 import argparse
 import math
@@ -212,6 +216,28 @@ def predict(ring, r_nom, offset, sheet_ohm, code, temps=DRIFT_TEMPS):
     return Prediction(code, points, box_drift_ppm([(t, f) for t, f, _ in points]), d)
 
 
+def trimmed_r(ring, r_start, offset, sheet_ohm, target_hz, temp=27.0, steps=60):
+    """R at 25 C (ohm) that puts F(temp) on target_hz for one offset: F falls as R rises, so a bisection
+    on ln R within a factor of 3 of r_start"""
+    def error(log_r):
+        _, f = operating_point(ring, resistance(math.exp(log_r), temp, sheet_ohm), offset(temp), temp)
+        return math.log(f / target_hz)
+
+    lo, hi = math.log(r_start / 3), math.log(r_start * 3)
+    for _ in range(8):
+        try:
+            e_lo, e_hi = error(lo), error(hi)
+            break
+        except Eq7Error:
+            # a working point off the ring table's end: narrow the search towards r_start
+            lo, hi = 0.5 * (lo + math.log(r_start)), 0.5 * (hi + math.log(r_start))
+    else:
+        raise Eq7Error(f"no R near {r_start / 1e6:.2f} MOhm has a working point at {temp:g} C")
+    if e_lo * e_hi > 0:
+        raise Eq7Error(f"no R within {math.exp(lo) / 1e6:.2f}..{math.exp(hi) / 1e6:.2f} MOhm gives {target_hz:g} Hz at {temp:g} C")
+    return math.exp(bisect(error, lo, hi, steps))
+
+
 def offsets(tables):
     """One Offset a code from {temp: [Vos at codes 0..31]}."""
     sizes = {len(table) for table in tables.values()}
@@ -220,26 +246,35 @@ def offsets(tables):
     return [Offset({temp: table[code] for temp, table in tables.items()}) for code in range(sizes.pop())]
 
 
-def best_code(ring, r_nom, codes, sheet_ohm):
+def r_for(ring, r_nom, offset, sheet_ohm, target_hz):
+    """The string's R at 25 C for one offset: r_nom, or trimmed to target_hz at 27 C where that is given"""
+    return r_nom if target_hz is None else trimmed_r(ring, r_nom, offset, sheet_ohm, target_hz)
+
+
+def best_code(ring, r_nom, codes, sheet_ohm, target_hz=None):
     """The code whose F(0) - F(70) is nearest zero, as the drift bench chooses it, with its prediction,
-    and F(0) - F(70) at every code (NaN where the working point leaves the ring table)."""
-    d = {}
+    and F(0) - F(70) at every code (NaN where the working point leaves the ring table). With target_hz,
+    each code has its own trimmed R."""
+    d, r = {}, {}
     for code, offset in enumerate(codes):
         try:
-            d[code] = predict(ring, r_nom, offset, sheet_ohm, code, (COLD, HOT)).d_hz
+            r[code] = r_for(ring, r_nom, offset, sheet_ohm, target_hz)
+            d[code] = predict(ring, r[code], offset, sheet_ohm, code, (COLD, HOT)).d_hz
         except Eq7Error:
             d[code] = math.nan
     reached = [c for c in d if math.isfinite(d[c])]
     if not reached:
         raise Eq7Error("no code has a working point at both 0 and 70 C inside the ring table")
     code = min(reached, key=lambda c: abs(d[c]))
-    return predict(ring, r_nom, codes[code], sheet_ohm, code), d
+    return predict(ring, r[code], codes[code], sheet_ohm, code), d, r[code]
 
 
-def best_continuous(ring, r_nom, vos_lo, vos_hi, temp_ref, sheet_ohm, steps=50):
+def best_continuous(ring, r_nom, vos_lo, vos_hi, temp_ref, sheet_ohm, steps=50, target_hz=None):
     """(Vos at temp_ref, prediction) for the PTAT offset in vos_lo..vos_hi whose F(0) = F(70); None if none."""
     def d(vos):
-        return predict(ring, r_nom, Offset({temp_ref: vos}), sheet_ohm, math.nan, (COLD, HOT)).d_hz
+        offset = Offset({temp_ref: vos})
+        r = r_for(ring, r_nom, offset, sheet_ohm, target_hz)
+        return predict(ring, r, offset, sheet_ohm, math.nan, (COLD, HOT)).d_hz
 
     lo, hi = vos_lo, vos_hi
     try:
@@ -248,7 +283,8 @@ def best_continuous(ring, r_nom, vos_lo, vos_hi, temp_ref, sheet_ohm, steps=50):
     except Eq7Error:
         return None
     vos = bisect(d, lo, hi, steps)
-    return vos, predict(ring, r_nom, Offset({temp_ref: vos}), sheet_ohm, math.nan)
+    offset = Offset({temp_ref: vos})
+    return vos, predict(ring, r_for(ring, r_nom, offset, sheet_ohm, target_hz), offset, sheet_ohm, math.nan)
 
 
 def main(argv=None):
@@ -261,6 +297,8 @@ def main(argv=None):
                         help="string resistance at 25 C at the typical sheet resistance, MOhm (scaled for --res)")
     parser.add_argument("--res", choices=sorted(SHEET), default="typical", help="passive corner of the resistor")
     parser.add_argument("--code", type=int, help="a TC code to predict as well")
+    parser.add_argument("--trim-khz", type=float,
+                        help="trim R for each code so that F(27 C) is this (a continuous FT); --r-mohm starts the search")
     args = parser.parse_args(argv)
     try:
         ring = read_ring(Path(args.ring).read_text())
@@ -277,18 +315,21 @@ def main(argv=None):
         sheet = SHEET[args.res]
         r_nom = args.r_mohm * 1e6 * sheet / SHEET["typical"]
         print(f"eq7: ring VRING {ring.vmin}..{ring.vmax} V at {sorted(ring.table)} C; R {args.r_mohm} MOhm, {args.res}\n", flush=True)
-        result, d = best_code(ring, r_nom, codes, sheet)
+        target = None if args.trim_khz is None else args.trim_khz * 1e3
+        result, d, r_code = best_code(ring, r_nom, codes, sheet, target)
         for code in sorted(d):
             print(f"code {code:2d}: Vos {vos[code] * 1e3:7.2f} mV at {temp_ref:g} C, F(0) - F(70) = {d[code]:9.1f} Hz")
         for temp, f, v in result.points:
             print(f"f_{temp:g}c_hz = {f:.3f}   (VRING {v:.4f} V)")
         print(f"tc_code = {result.code}")
+        print(f"r_25c_mohm = {r_code / 1e6:.3f}")
         print(f"drift_ppm_c = {result.drift_ppm:.2f}")
         if args.code is not None:
-            other = predict(ring, r_nom, codes[args.code], sheet, args.code)
+            r_other = r_for(ring, r_nom, codes[args.code], sheet, target)
+            other = predict(ring, r_other, codes[args.code], sheet, args.code)
             print(f"code {args.code}: " + ", ".join(f"{f:.1f}" for _, f, _ in other.points)
                   + f" Hz at {', '.join(f'{t:g}' for t, _, _ in other.points)} C: drift {other.drift_ppm:.2f} ppm/C")
-        ideal = best_continuous(ring, r_nom, min(vos), max(vos), temp_ref, sheet)
+        ideal = best_continuous(ring, r_nom, min(vos), max(vos), temp_ref, sheet, target_hz=target)
         if ideal is None:
             print("continuous offset: none between codes 0 and 31 gives F(0) = F(70)")
         else:

@@ -262,15 +262,21 @@ LVS refused `cells/drato_core.spice` while it held cw_pg, cw_ts, cw_o1, cw_dl, c
 the drawn core's schematic drops them; the whole-circuit runs simulate the extraction (layout key in
 `signoff/drato.toml`), whose wiring capacitance is Magic's.
 
-## Core extraction: the schematic's multi-finger groups are simulated in the wrong model bin
-ngspice picks the kit's pfet_01v8 bin by the instance's total w, not by w/nf. At l = 0.5 um, VSG 0.6 V, tt,
-one 1 um finger carries 0.746 nA when written as w=1..3 (with nf = w), 1.095 nA as w=4..7 and 0.389 nA as
-w >= 8: the schematic's base groups, the VRING-side groups and xa3, xa4 are simulated as fingers half as
-strong as xa0, xa1, and xa2's fingers 1.5 times as strong. The drawing is 1 um fingers, extracted as w=1 each,
-so every finger is in the w = 1 bin. Measured on the core alone (`benches/core_offset.sp`, signoff/drato_core.toml):
-VRING - VRES at TC 16 is 168.9 mV on the schematic and 180.7 mV extracted at tt (ss_cold 159.0 / 170.5 mV),
-about nUT ln(37.2/27.9) from the two sides' strength ratios. Not fixed: the schematic's binary weights and
-design offset follow from the wrong bins and need to be read again on the extraction (offset and drift rows).
+## Core extraction: 12 mV more offset than the schematic, from gmin, not from the model bins
+The drawn core's offset at TC 16 read 180.7 mV extracted against 168.9 mV on the schematic at tt (ss_cold
+170.5 / 159.0 mV; `benches/core_offset.sp`, signoff/drato_core.toml). The first reading blamed ngspice's
+model bins: raw ngspice runs pick a pfet_01v8 group's bin by its total w (one 1 um finger 0.746 nA as
+w=1..3, 1.095 nA as w=4..7, 0.389 nA from w=8, l = 0.5 um, VSG 0.6 V). That holds only outside the kit's
+spinit: signoff runs ngspice with `ngbehavior=hsa`, which bins by w/nf, and a scratch run with `.option
+wnflag=1` added moved the core's offset by less than 0.001 mV. The cause is ngspice's gmin (1e-12 S by
+default), which it puts across each device's junctions: Magic's flat netlist has one device a finger
+(1,974), the schematic one a group, and at VSD near 0.4 V gmin draws about 0.4 pA a finger, against
+the VRING side's 2 pA a finger at TC 16. A single pfet_01v8 finger of 1/0.5 um reads a current floor of
+0.51 pA at VSD 0.5 V at 0, 27 and 70 C alike, which is gmin's 0.5 V x 1e-12 S. With `gmin=1e-15` in
+signoff/drato_core.toml's options, the extraction reads 168.88 mV against the schematic's 168.87 mV (tt,
+`signoff sim signoff/drato_core.toml core_offset --corner tt`, with and without `--schematic`). Fix:
+gmin 1e-15 S in the core's configuration, with the DC iteration limits raised in the bench so that its
+points need no gmin stepping (4 minutes a corner extracted). The schematic's binary weights stand.
 
 ## Core extraction: slow to load, and DC below 0.45 V converges only by gmin stepping
 The extracted core has 1974 MOSFETs, one a finger. ngspice spends 60 to 90 s expanding it (about 1.7 GB), and
@@ -287,7 +293,8 @@ at 31.39 kHz and the schematic at 33.72 kHz (the schematic's settled row figure 
 Wider fingers for the VRING-side unit would cut the devices but not keep the offset: single fingers of
 l = 0.5 um at VSG 0.6 V carry 0.746, 0.178 and 0.105 nA/um at w = 1, 4 and 9 um (27 C), and a w = 4 finger's
 strength over four 1 um fingers is 0.73, 0.95 and 1.32 at 0, 27 and 70 C: about -10, -2 and +11 mV of Vos
-(nUT ln of the ratio), a non-PTAT term the TC code would have to absorb. Not changed.
+(nUT ln of the ratio), a non-PTAT term the TC code would have to absorb. Not changed. These per-um currents
+come from raw ngspice runs outside the kit's HSPICE-compatible mode (see the gmin note above), not rerun.
 
 ## Crossings: the low range stops at ff, 70 C, 1.62 V
 Runs: the osc bench and the offset bench (`--samples 0`) through `signoff sim` from `[[corner]]`s in a

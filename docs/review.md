@@ -15,7 +15,7 @@ a line says otherwise, and name the command that made them.
 | DR-5 body effect on Vos | line_sensitivity row | 546, 1525 and 264 ppm/V at tt, ss_cold and ff_hot (clean-clone `signoff run`, line bench) | met |
 | DR-6 level-shifter charge and current | `make lsbench`; power row prints the level shifter apart | VRING charge 1.7953 fF at 1.62 V and 1.7957 fF at 1.98 V (0.0003 fF of change); level shifter 18.2 nW of 168.9 nW in the high range (`signoff sim ... power --corner tt`) | met at tt |
 | DR-7 start-up on a RANGE switch | `make loopopen` (loop broken at PG); osc bench settling after each RANGE edge | settling 0.36 ms up, 0.52 ms down (`signoff sim ... osc --corner tt`) | the start cell does not fire on a RANGE switch; the open-loop run (`make loopopen`, tt) finds the restoring crossing in each range and a second one at a few pA, the zero-current state that the precharge leaves (`docs/failures.md`) |
-| DR-8 off-switch leakage | a DC leakage bench at ff, 70 C over all FT codes | none yet | not built yet (pending `leakage`) |
+| DR-8 off-switch leakage | leak_off row (`benches/leak.sp`: every FT code, both ranges, VRES 0.15-0.45 V) | worst off switch 0.0285 % of the branch current at ff_hot (range stack, low range, FT 63, VRES 0.15 V), 0.0105 % at tt, 0.0121 % at ss_cold; all leakage added, an upper bound on R's shortening, 0.153 % at ff_hot, about half of it the simulator's gmin (`signoff sim signoff/drato.toml leak --corner X`, schematic, commit 90487a3) | met |
 | DR-9 calibration sequences | logic bench | none yet | not built yet (pending `controller`) |
 | DR-10 ring operating point derived | `make ring` | 32.4 kHz at tt with R = 49.7 MOhm at FT 25, derived from the ring's charge per cycle 0.52 pF at 0.5 V | answered |
 | DR-11 calibration on transistors | calibration_transistors row | none yet | not built yet |
