@@ -7,8 +7,9 @@ KIT_TC := build/kit/xhigh_po_tc.spice
 # the layout script needs the klayout module: the kit's Python where it is set
 LAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CORE_GDS := build/layout/drato_core.gds
+CORE_MERGED := build/layout/drato_core_merged.spice
 
-.PHONY: all kit layout layout-png sim test pytest signoff pending ring loopopen lsbench plots table clean
+.PHONY: all kit layout merged layout-png sim test pytest signoff pending ring loopopen lsbench plots table clean
 
 all: kit
 
@@ -24,6 +25,15 @@ layout: $(CORE_GDS)
 $(CORE_GDS): layout/drato_core.py cells/drato_core.spice
 	$(LAYOUT_PY) layout/drato_core.py --schematic cells/drato_core.spice --out $@
 
+# the drawn core's extraction with each group's fingers merged (m = N), for the whole-circuit benches:
+# signoff extract gives the very netlist that signoff matches and simulates (flat, the schematic's port
+# order, its capacitances), in seconds, so Magic is not run here directly
+merged: $(CORE_MERGED)
+
+$(CORE_MERGED): $(CORE_GDS) signoff/drato_core.toml tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/drato_core.toml drato_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/drato_core.spice $@
+
 # the layout's picture for the docs (generated; commit it with its generator)
 layout-png: $(CORE_GDS)
 	$(LAYOUT_PY) layout/plot.py $(CORE_GDS) docs/plots/drato_core_layout.png
@@ -33,12 +43,12 @@ sim: kit
 	$(SIGNOFF) sim signoff/drato.toml osc --corner tt
 
 # everything that CI runs
-test: kit layout pytest signoff pending
+test: kit layout merged pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: kit layout
+signoff: kit layout merged
 	@set -e; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  echo "== signoff run $$config"; \

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Merge the fingers of Magic's flat extraction into multiplied devices.
+
+Magic extracts the drawn core (build/layout/drato_core.gds) with one MOSFET a finger, about 2,000 of
+them, and the whole-circuit benches run about ten times slower on that than on the schematic. This
+script reads the flat netlist that `signoff extract signoff/drato_core.toml drato_core` writes and
+writes the same subcircuit with
+
+- parallel MOSFETs (same model, w and l, same gate and bulk, drain and source the same pair of nets in
+  either order) as one instance with m = N and mult = N. m multiplies the currents and charges; mult is
+  the kit's own mismatch divisor (sqrt(l*w*mult)), so that one instance of N fingers draws the mismatch
+  of N fingers and not of one. The per-finger ad, as, pd and ps are the group's averages, with a finger
+  drawn the other way round contributing its source area to the drain side, so each net keeps its
+  junction area and perimeter;
+- parallel capacitors between the same two nets as one capacitor with their sum. Every capacitor is
+  kept, so the total capacitance is the input's within rounding.
+
+Shorted dummies (all terminals on one net) are kept as a group like any other: they hold junction area
+on that net. A line that is not a comment, the subcircuit's header or end, a four-terminal X device with
+w and l, or a two-terminal capacitor with a value is an error, and so is a second subcircuit: nothing is
+skipped. The output says at its head that it is generated, by what and from which file.
+
+Usage: python3 tools/merge_fingers.py IN.spice OUT.spice
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# the parameters a finger may carry; any other is an error, since it could not be merged knowingly
+MOS_PARAMS = ("ad", "as", "pd", "ps", "w", "l", "m", "mult")
+AREA_PARAMS = ("ad", "pd", "as", "ps")
+SUFFIXES = [("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
+            ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18)]
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)$")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def number(text, where):
+    """A SPICE number with an optional scale suffix (3.0408k, 2.49e-14, 5f)."""
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"{where}: not a number: {text!r}")
+    value, tail = float(match.group(1)), match.group(2).lower()
+    if not tail:
+        return value
+    for suffix, scale in SUFFIXES:
+        if tail.startswith(suffix):
+            return value * scale
+    raise NetlistError(f"{where}: unknown scale suffix in {text!r}")
+
+
+def cards(text):
+    """(line number, card) for each card, continuation lines joined; comments and blanks dropped."""
+    out = []
+    for number_, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise NetlistError(f"line {number_}: continuation with nothing to continue")
+            out[-1] = (out[-1][0], out[-1][1] + " " + s[1:].strip())
+        else:
+            out.append((number_, s))
+    return out
+
+
+def parse(text):
+    """The one subcircuit: (name, ports, mosfets, capacitors)."""
+    name, ports, ended = None, None, False
+    mosfets, caps = [], []
+    for line, card in cards(text):
+        where = f"line {line}"
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if name is not None:
+                raise NetlistError(f"{where}: a second subcircuit; one is expected")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt with no name")
+            name, ports = words[1], words[2:]
+            continue
+        if head == ".ends":
+            if name is None or ended:
+                raise NetlistError(f"{where}: .ends with no open subcircuit")
+            ended = True
+            continue
+        if head == ".end" and ended:
+            continue
+        if name is None or ended:
+            raise NetlistError(f"{where}: outside the subcircuit: {card!r}")
+        if head.startswith("x"):
+            mosfets.append(parse_mos(words, where))
+        elif head.startswith("c"):
+            caps.append(parse_cap(words, where))
+        else:
+            raise NetlistError(f"{where}: not a MOSFET or a capacitor: {card!r}")
+    if name is None:
+        raise NetlistError("no .subckt in the input")
+    if not ended:
+        raise NetlistError(f"subcircuit {name} has no .ends")
+    if not mosfets:
+        raise NetlistError(f"subcircuit {name} has no devices")
+    return name, ports, mosfets, caps
+
+
+def parse_mos(words, where):
+    nodes = [w for w in words[1:] if "=" not in w]
+    params = [w for w in words[1:] if "=" in w]
+    if words[1:1 + len(nodes)] != nodes:
+        raise NetlistError(f"{where}: a node after a parameter: {' '.join(words)!r}")
+    if len(nodes) != 5:
+        raise NetlistError(f"{where}: a MOSFET needs drain, gate, source, bulk and a model: {' '.join(words)!r}")
+    values = {}
+    for item in params:
+        key, _, value = item.partition("=")
+        key = key.lower()
+        if key not in MOS_PARAMS:
+            raise NetlistError(f"{where}: parameter {key!r} is not one this script merges")
+        if key in values:
+            raise NetlistError(f"{where}: parameter {key!r} twice")
+        values[key] = number(value, where)
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(f"{where}: a MOSFET without {key}")
+    m = values.get("m", 1.0)
+    if m != int(m) or m < 1 or values.get("mult", m) != m:
+        raise NetlistError(f"{where}: m must be a whole number and mult, if given, the same")
+    d, g, s, b, model = nodes
+    return {"name": words[0], "d": d, "g": g, "s": s, "b": b, "model": model,
+            "w": values["w"], "l": values["l"], "m": int(m),
+            **{k: values.get(k, 0.0) for k in AREA_PARAMS}}
+
+
+def parse_cap(words, where):
+    if len(words) != 4 or "=" in words[3]:
+        raise NetlistError(f"{where}: a capacitor needs two nets and a value: {' '.join(words)!r}")
+    value = number(words[3], where)
+    if value < 0:
+        raise NetlistError(f"{where}: a negative capacitance")
+    return {"name": words[0], "a": words[1], "b": words[2], "c": value}
+
+
+def size_key(value):
+    """w and l compared to 6 significant digits, as Magic prints them."""
+    return float(f"{value:.6g}")
+
+
+def merge_mos(mosfets):
+    """Groups in the order of their first finger; each keeps its first finger's drain and source."""
+    groups = {}
+    for f in mosfets:
+        key = (f["model"], size_key(f["w"]), size_key(f["l"]), f["g"], f["b"], frozenset((f["d"], f["s"])))
+        group = groups.get(key)
+        if group is None:
+            group = groups[key] = {"name": f["name"], "d": f["d"], "g": f["g"], "s": f["s"], "b": f["b"],
+                                   "model": f["model"], "w": f["w"], "l": f["l"], "m": 0,
+                                   **{k: 0.0 for k in AREA_PARAMS}}
+        same_way = f["d"] == group["d"]
+        group["ad"] += f["ad"] if same_way else f["as"]
+        group["pd"] += f["pd"] if same_way else f["ps"]
+        group["as"] += f["as"] if same_way else f["ad"]
+        group["ps"] += f["ps"] if same_way else f["pd"]
+        group["m"] += f["m"]
+    for group in groups.values():
+        for k in AREA_PARAMS:
+            group[k] /= group["m"]
+    return list(groups.values())
+
+
+def merge_caps(caps):
+    merged = {}
+    for c in caps:
+        key = frozenset((c["a"], c["b"]))
+        if len(key) == 1:
+            raise NetlistError(f"{c['name']}: a capacitor from {c['a']} to itself")
+        if key in merged:
+            merged[key]["c"] += c["c"]
+        else:
+            merged[key] = dict(c)
+    return list(merged.values())
+
+
+def fmt(value):
+    return f"{value:.6g}"
+
+
+def write(name, ports, groups, caps, source, n_fingers, n_caps):
+    total = sum(c["c"] for c in caps)
+    out = [f"* {name}: GENERATED by tools/merge_fingers.py from {source}; do not edit",
+           f"* {n_fingers} MOSFET fingers merged into {len(groups)} instances (m = fingers, mult = m for the",
+           f"* kit's mismatch); {n_caps} capacitors into {len(caps)}, {total * 1e15:.6g} fF in all",
+           f".subckt {name} {' '.join(ports)}"]
+    for g in groups:
+        out.append(f"{g['name']} {g['d']} {g['g']} {g['s']} {g['b']} {g['model']}"
+                   f" ad={fmt(g['ad'])} pd={fmt(g['pd'])} as={fmt(g['as'])} ps={fmt(g['ps'])}"
+                   f" w={fmt(g['w'])} l={fmt(g['l'])} m={g['m']} mult={g['m']}")
+    for c in caps:
+        out.append(f"{c['name']} {c['a']} {c['b']} {c['c']:.6e}")
+    out.append(f".ends {name}")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("input", help="Magic's flat extraction (build/extracted/drato_core.spice)")
+    parser.add_argument("output", help="the merged netlist to write")
+    args = parser.parse_args(argv)
+    try:
+        text = Path(args.input).read_text()
+    except OSError as err:
+        print(f"merge_fingers: cannot read {args.input}: {err}", file=sys.stderr)
+        return 1
+    try:
+        name, ports, mosfets, caps = parse(text)
+        groups = merge_mos(mosfets)
+        merged_caps = merge_caps(caps)
+    except NetlistError as err:
+        print(f"merge_fingers: {args.input}: {err}", file=sys.stderr)
+        return 1
+    n_fingers = sum(f["m"] for f in mosfets)
+    result = write(name, ports, groups, merged_caps, args.input, n_fingers, len(caps))
+    out = Path(args.output)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(result)
+    print(f"wrote {out}: {n_fingers} fingers in {len(groups)} instances, "
+          f"{len(caps)} capacitors in {len(merged_caps)}, {sum(c['c'] for c in caps) * 1e15:.6g} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
