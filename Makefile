@@ -25,7 +25,7 @@ layout: $(CORE_GDS)
 $(CORE_GDS): layout/drato_core.py cells/drato_core.spice
 	$(LAYOUT_PY) layout/drato_core.py --schematic cells/drato_core.spice --out $@
 
-# the drawn core's extraction with each group's fingers merged (m = N), for the whole-circuit benches:
+# the drawn core's extraction with each group's fingers merged (nf = N), for the whole-circuit benches:
 # signoff extract gives the very netlist that signoff matches and simulates (flat, the schematic's port
 # order, its capacitances), in seconds, so Magic is not run here directly
 merged: $(CORE_MERGED)

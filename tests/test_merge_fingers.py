@@ -42,26 +42,28 @@ def test_head_says_generated(merged):
     assert ".subckt mcase VDD VSS O1 DL G" in merged
 
 
-def test_groups_and_m(merged):
+def test_groups_and_fingers(merged):
     d = devices(merged)
     mos = {k: v for k, v in d.items() if k.startswith("X")}
     assert sorted(mos) == ["X0", "X6", "X8"]
     assert mos["X0"][0] == ["DL", "G", "ts", "VDD", "sky130_fd_pr__pfet_01v8"]
-    assert (mos["X0"][1]["m"], mos["X0"][1]["mult"]) == ("6", "6")
-    assert (mos["X6"][1]["m"], mos["X6"][1]["mult"]) == ("2", "2")
-    assert mos["X8"][1]["m"] == "1" and float(mos["X8"][1]["l"]) == 4
+    assert mos["X0"][1]["nf"] == "6" and float(mos["X0"][1]["w"]) == 6
+    assert mos["X6"][1]["nf"] == "2" and float(mos["X6"][1]["w"]) == 2
+    assert mos["X8"][1]["nf"] == "1" and float(mos["X8"][1]["w"]) == 1 and float(mos["X8"][1]["l"]) == 4
+    # no copies multiplied: each group is one instance, so ngspice's gmin is across its junctions once
+    assert not any("m" in params or "mult" in params for _, params in mos.values())
 
 
-def test_areas_averaged_with_swap(merged):
+def test_areas_summed_with_swap(merged):
     a = devices(merged)["X0"][1]
     # the swapped finger X2's source side (0.145) is on DL, its drain side (0.29) on ts
-    assert float(a["ad"]) == pytest.approx(0.145, rel=REL)
-    assert float(a["pd"]) == pytest.approx(1.29, rel=REL)
-    assert float(a["as"]) == pytest.approx((4 * 0.145 + 2 * 0.29) / 6, rel=REL)
-    assert float(a["ps"]) == pytest.approx((4 * 1.29 + 2 * 2.58) / 6, rel=REL)
+    assert float(a["ad"]) == pytest.approx(6 * 0.145, rel=REL)
+    assert float(a["pd"]) == pytest.approx(6 * 1.29, rel=REL)
+    assert float(a["as"]) == pytest.approx(4 * 0.145 + 2 * 0.29, rel=REL)
+    assert float(a["ps"]) == pytest.approx(4 * 1.29 + 2 * 2.58, rel=REL)
     b = devices(merged)["X6"][1]
-    assert float(b["as"]) == pytest.approx(0.435, rel=REL)
-    assert float(b["ps"]) == pytest.approx(3.87, rel=REL)
+    assert float(b["as"]) == pytest.approx(0.87, rel=REL)
+    assert float(b["ps"]) == pytest.approx(7.74, rel=REL)
 
 
 def test_caps_summed_and_kept(merged):

@@ -109,7 +109,7 @@ every failing item stands in `signoff/pending` with its reason, as it does today
 | `make ring` | the ring alone: the VRING for 32 and 128 kHz, charge per cycle, its non-MIM share and the VRING step on a RANGE edge at 0, 27, 35 and 70 C |
 | `make table` | copies the last run's table of results into this file |
 | `make layout` | draws the core, `build/layout/drato_core.gds`, from `cells/drato_core.spice`'s sizes (`layout/drato_core.py`); `make layout-png` redraws `docs/plots/drato_core_layout.png` |
-| `make merged` | extracts the drawn core (`signoff extract signoff/drato_core.toml drato_core`) and merges each group's fingers into one instance with m = N (`tools/merge_fingers.py`): `build/layout/drato_core_merged.spice`, the netlist meant for the whole-circuit rows |
+| `make merged` | extracts the drawn core (`signoff extract signoff/drato_core.toml drato_core`) and merges each group's fingers into one instance of nf = N fingers, as the schematic writes a group (`tools/merge_fingers.py`): `build/layout/drato_core_merged.spice`, the netlist meant for the whole-circuit rows |
 
 ## Design calculation
 
