@@ -140,8 +140,12 @@ The matched core (mirror, OTA input pair with the TC array, load mirror, switche
 drawn by `layout/drato_core.py` from the schematic's sizes: each TC group's two sides share one centroid in
 a point-symmetric 17 x 3 grid with dummies, the mirror and load units in common-centroid rows, a tie strip on
 every row. `signoff run signoff/drato_core.toml` (in CI) judges its DRC (KLayout's deck and Magic's full
-rules), LVS, extraction and one row on the core alone, and plants one layout fault. The whole-circuit rows
-still simulate the schematic: the flat extraction is about nine times slower a step (`signoff/pending`).
+rules), LVS, extraction and one row on the core alone, and plants one layout fault; its configuration runs
+at gmin 1e-15 S, since ngspice's default gmin across each of the flat netlist's 1,974 fingers read as 12 mV
+of extra offset. Every whole-circuit row of `signoff/drato.toml` simulates the drawn core: `make merged`
+takes Magic's extraction (`signoff extract`) and merges each group's fingers into one nf-finger instance,
+as the schematic writes a group (`tools/merge_fingers.py`); signoff matches that netlist against the
+schematic and against Magic's capacitance (all 3789 fF kept) before it simulates it.
 
 ![Core layout](docs/plots/drato_core_layout.png)
 

@@ -388,3 +388,37 @@ compensation units, the start cell's copy on the mirror's unit).
   larger share. The calculation must take each corner's trimmed FT next.
 Not met. One attempt on the redesigned circuit is left; what it needs is a flatter VRING (a trip point that
 follows a ratio of VRING) and a TC span that reaches ss_cold and ff_hot.
+
+## Design calculation at each corner's trimmed R: the offset's own temperature law costs 50 to 100 ppm/C
+Run: `tools/eq7.py --trim-khz 32` (R trimmed at each code so that F(27 C) is 32 kHz, as the drift bench
+trims FT) on ring attempt 2's ring bench at each corner and the offset bench at 0, 27 and 70 C of each
+corner's process (scratch corners added to a copy of signoff/drato.toml, schematic, commit 49926cb).
+
+| corner | code, box | needed Vos at 27 C, continuous | box at that Vos | code 0 / 31 at 27 C |
+|---|---|---|---|---|
+| tt | 17, 225 ppm/C | 170.8 mV | 222 ppm/C | 126.9 / 209.0 mV |
+| ss_cold | 31 (rail), 402 ppm/C | 227.0 mV | 216 ppm/C | 127.5 / 209.3 mV |
+| ff_hot | 0 (rail), 389 ppm/C | 118.2 mV | 252 ppm/C | 126.4 / 208.9 mV |
+
+The whole circuit of the same design gave TC 17 and 234.5 ppm/C at tt and rails at both other corners
+(clean-clone run of cf9bc22), so the calculation now agrees with it at every corner. At tt the bow of F
+(1.55% at 35 C) is almost all ln(1 - x), x = Vos/VRING rising from 0.226 to 0.343: the resistor's tc2 gives
+-0.04% and Ceq 0.13%. x is convex for two reasons of equal weight: VRING falls (beta), and Vos itself is
+convex and less than PTAT: 157.6 / 168.1 / 189.0 mV at 0 / 27 / 70 C at TC 16 (1.6 mV below its chord at
+27 C; slope 0.45 mV/K against PTAT's 0.56). With Vos made PTAT through its 27 C value, the calculation gives
+168 ppm/C at tt instead of 222; with VRING's fall cut to a third (beta near 1e-3), 94 ppm/C for a PTAT
+offset and 189 ppm/C for the bench's offset law. So the ring's beta alone does not reach the limit; the
+offset's law must come nearer PTAT too.
+
+Where the law comes from (scratch decks, tt): two pfet_01v8 of 1/0.5 um fingers in the ratio 108, at equal
+fixed currents, give 149.8 / 162.1 / 182.8 mV (slope 0.47 mV/K, 0.4 mV below the chord), so the device
+itself is a little sub-PTAT; the rest comes from the loop around it. A pfet_01v8_hvt pair gives 0.51 mV/K
+and 0.2 mV; in the offset bench with the pair and array in high-VT devices the bow is 1.2 mV and the slope
+0.94 of PTAT, and the calculation gives 208 ppm/C at tt (222 with the present pair) with ring attempt 2,
+167 against 191 ppm/C with a ring of half its beta. Not taken: the high-VT pair lifts the common source by
+0.13 V (0.60 V VSG at ss, 0 C), and with ring attempt 2's 0.81 V VRING at ss, 0 C that leaves the tail
+0.21 V at 1.62 V; the layout would need its HVTP layer too.
+
+The needed offset spans 118 to 227 mV over the three corners, against the array's 127 to 209 mV; the
+array's span can't grow past about 75 mV with steps of at most 3 mV over codes 3-28, so the corners' spread
+of VRING (0.46 to 0.81 V) has to shrink as well.
