@@ -381,3 +381,75 @@ compensation units, the start cell's copy on the mirror's unit).
   larger share. The calculation must take each corner's trimmed FT next.
 Not met. One attempt on the redesigned circuit is left; what it needs is a flatter VRING (a trip point that
 follows a ratio of VRING) and a TC span that reaches ss_cold and ff_hot.
+
+## Ring attempt 3: NMOS-set currents flatten VRING to 1.3e-3/K, but the switches and the headroom stop it
+Attempt 2 stays in `cells/drato_ring.spice`: no ring of this attempt met more rows than it.
+
+Runs, all schematic:
+- DC runs of single devices and stacks. Each was diode-connected at 12 nA, at each corner, from 0 to 70 C.
+- Switch I-V runs at VSD = 0.3 V.
+- Scratch ring-alone runs. These hold VRING fixed in the low range, take a secant on F to 32 kHz at 0, 27 and 70 C, and measure over five periods from the fourth rise. They are not the ring bench.
+- The ring bench (`signoff sim signoff/drato.toml ring --corner tt` and `--corner ss_cold`) on the last candidate.
+
+Device figures (DC, VGS or VSG for 12 nA at 0 / 27 / 70 C):
+- Low-VT PMOS 0.42/8 um: 0.556 / 0.507 / 0.430 V at tt, 3.5e-3/K, and 0.652 to 0.330 V across ss and ff. VRING follows this in attempts 1 and 2.
+- Standard NMOS 0.42/16 um, eight in series: 0.736 / 0.729 / 0.719 V at tt (0.33e-3/K), 0.767 to 0.754 V at ss (0.25e-3/K) and 0.706 to 0.686 V at ff (0.40e-3/K).
+- Low-VT NMOS 0.42/16 um, four in series: 0.579 / 0.569 / 0.553 V at tt (0.67e-3/K).
+- Stacks with their bodies at VSS do not scale as one long device. Eight, sixteen and thirty-two standard 16 um NMOS need 0.729, 0.817 and 0.938 V at tt, 27 C.
+- The kit's `pfet_01v8_hvt` at w = 0.42 um fails ngspice's parameter check at ss (Pclm < 0) for L from 0.5 to 16 um. At L = 0.15 um, as used, it passes.
+
+Rings tried (low range, VRING for 32 kHz at 0 / 27 / 70 C, and beta):
+- No header, footers of four low-VT 0.42/16 um NMOS, high-VT pull-up as in attempt 2:
+  - tt: 0.722 / 0.655 / 0.571 V, beta 3.29e-3;
+  - ss: 0.809 / 0.745 / 0.661 V, beta 2.84e-3;
+  - ff: 0.631 / 0.564 / 0.487 V, beta 3.65e-3.
+  The high-VT pull-up, not the footer, sets VRING.
+- The same with a standard 0.42/0.15 um pull-up:
+  - tt: beta 2.85e-3.
+  - ff: Ceq rises 26% over 0-70 C, from the pull-up's off current.
+- The same with a low-VT 0.42/1 um pull-up:
+  - tt: beta 2.30e-3;
+  - ss: beta 1.61e-3;
+  - ff, 70 C: the leak lets the ring run at 298 kHz at 0.6 V, and the search finds no 32 kHz point.
+- Mirrored headers:
+  - The footers are eight standard 0.42/16 um NMOS at VGS = VRING.
+  - The headers are low-VT 0.42/4 um PMOS at a bias PB.
+  - PB is set by a banked reference: a diode stack of eight such PMOS over a footer stack k times as long.
+  - With k = 4:
+    - tt: 0.812 / 0.779 / 0.739 V, beta 1.34e-3;
+    - ss: 0.905 / 0.871 / 0.828 V, beta 1.27e-3;
+    - ff: 0.728 / 0.698 / 0.663 V, beta 1.33e-3;
+    - non-MIM share 31-36%, Ceq -6.3% (tt), -7.4% (ss), +2.4% (ff) over 0-70 C.
+  - With k = 8, at tt only: beta 1.35e-3, Ceq +2.1%, non-MIM share 27-29%.
+
+The ring bench on the k = 8 ring:
+- The low range at 0 C needs 0.8125 V at tt and 0.905 V at ss_cold.
+- In the high range the ring ran 147.7 kHz at the 32 kHz VRING (tt): 4.6 times, not 4. Ceq was 5% lower there.
+- At tt the high-range search failed at 0 C (0.795 V gave no seventh rise in its window). No figure came out of either corner, so ff_hot was not run.
+
+Causes:
+- The switches set the swing.
+  - A stage starts to rise only once its input has fallen to VRING minus the pull-up's VSG at the leg's current. A waveform of the standard pull-up ring at tt shows it.
+  - When both paths are starved, the period goes as (VGS of the NMOS switch + VSG of the PMOS switch) over the current.
+  - Both thresholds fall 1.5 mV/K, so F rises with temperature at a fixed VRING. VRING must then fall by that rise over the footer's gm/I, whatever sets the current.
+  - This keeps beta near 1.3e-3 even with the NMOS footers, whose own slope is 0.33e-3.
+- The pull-up switch can't both drive and stay off.
+  - At about 0.5 pF a cycle, an off current I_L into a low output costs I_L / 3.3 nA of the charge per cycle at ff, 70 C. It grows exponentially, so the 0.1% bow allows about 7 pA a leg.
+  - The switch must also carry a leg's 12 nA at ss, 0 C below VRING, with the header's drop above it.
+  - Per um, at VSD = 0.3 V:
+    - high-VT 1/0.15 um: 0.5 nA at VSG = 0.6 V (ss, 0 C) and 1.4 pA off (ff, 70 C);
+    - standard: 17 nA and 0.69 nA;
+    - low-VT 1/1 um: 193 nA and 1.76 nA.
+  - Only the high-VT switch leaks little enough, and it needs VRING of about 0.8 V or more at ss, 0 C (0.905 V with the mirrored headers).
+- The mirror did not work as planned.
+  - The 64-device reference stack, with its bodies at VSS, passes far less than 1/8 of a footer's current. PB sat at 0.717 V (low range) and 0.674 V (high range) with VRING at 0.78 V (tt, 27 C, scratch).
+  - So the headers run at a VSG of about 0.06 V, PB differs between the ranges, and the range ratio is 4.6.
+  - The reference's static current is also non-MIM charge: a share of 1/k, so k must be 30 or more to fit under 15%.
+- Power: the k = 8 ring's charge per cycle at tt, 0 C is 0.705 pF x 0.8125 V = 0.57 pC. Attempt 2's is 0.41 pC. The 320 nW row has 2.4 nW of margin.
+
+Not met: beta, VRING at ss, 0 C, the non-MIM share, the range difference and the charge per cycle. The ff_hot bench and the RANGE-step runs were not made on any candidate.
+
+What a next attempt needs:
+- a decision on VRING headroom at ss, 0 C (about 0.9 V with high-VT switches);
+- a reference whose ratio is measured, for example in a deep n-well so that its bodies can sit at the sources;
+- a way to take the switch thresholds out of the swing: a trip point set by a ratio of VRING, which was not built here.
