@@ -37,8 +37,8 @@ vco1 no1 0 0
 
 .control
 set num_threads=1
-* DC iteration limits: with the default 100/50 every point of the code sweeps fell back to gmin
-* stepping, and a sample took 225 s at tt; with 400 the same figures (within 0.1 uV) took 8.5 s
+* DC iteration limits: with the default 100/50, 436 points of a run fell back to gmin stepping and a
+* sample took 225 s at tt; with 400, 87 points and 96 s, the same figures (within 0.1 uV)
 option itl1=400 itl2=400
 * the loop's working point: the end of a 3 ms run, settled if it moved less than 0.5 mV over its last 0.5 ms
 tran 2u 3m 0 20u
@@ -78,9 +78,9 @@ let vos = vector(32)
 let bad = 1 - loop_ok
 let prev = -1
 let code = 0
-* each code: a 0.5 mV sweep from 0.5 mV to 6 mV above the last code's offset finds the crossing (linear
-* interpolation over 0.5 mV of an exponential in n UT: microvolts); a coarse sweep (3 mV) over the
-* whole range and a 0.25 mV one around it stand in where that misses
+* each code: a 1 mV sweep from 0.5 mV to 10.5 mV above the last code's offset finds the crossing (linear
+* interpolation over 1 mV of an exponential in n UT: a few microvolts; the array's steps are 3 to 7 mV);
+* a coarse sweep (3 mV) over the whole range and a 0.25 mV one around it stand in where that misses
 while code < 32
   let x = $vsupply*(1 - floor(code/16))
   alter v.xcodes.vtc4 dc = $&x
@@ -95,8 +95,8 @@ while code < 32
   let found = -1
   if prev > 0
     let lo = vres_held + prev + 0.5m
-    let hi = vres_held + prev + 6m
-    dc vcg $&lo $&hi 0.5m
+    let hi = vres_held + prev + 10.5m
+    dc vcg $&lo $&hi 1m
     let win_{$&code} = -1
     meas dc win_{$&code} when i(vco1)=0
     let found = win_{$&code}

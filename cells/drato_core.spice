@@ -41,20 +41,24 @@ xmt_2 ts PG VDD drato_core_mu $ tail, unit 3 of 4
 xmt_3 ts PG VDD drato_core_mu $ tail, unit 4 of 4
 
 * input pair and TC array, one n-well on the common source ts. Finger 1/0.5; a VRES-side unit is one
-* finger, a VRING-side unit 36 fingers. VRES side: 15 base units and (31 - TC) switched units;
-* VRING side: 15 base units and TC switched units. With the load mirror's ratio 3:
-*   Vos = n UT ln(3 x 36 x (15 + TC) / (15 + 31 - TC))
-* steps <= 3 mV over codes 3-28, span about 63 mV, centre n UT ln(108) at TC 15.5. K (the VRING-side unit's
+* finger, a VRING-side unit 36 fingers. VRES side: 6 base units and (31 - TC) switched units;
+* VRING side: 6 base units and TC switched units. With the load mirror's ratio 3:
+*   Vos = n UT ln(3 x 36 x (6 + TC) / (6 + 31 - TC))
+* span 103 to 240 mV over codes 0-31 (tt, offset bench), centre n UT ln(108) at TC 15.5, steps 3.4 mV at
+* mid codes to 5.5 mV at codes 3 and 28. The base of 6 units, not 15 (span 127 to 209 mV, steps up to
+* 3.0 mV), lets every corner land on a code: the design calculation needs 118 mV at ff_hot, 171 mV at tt
+* and 227 mV at ss_cold (ring attempt 2, docs/failures.md); the larger steps cost up to about half a
+* step of slope, which the final FT and the code's neighbour in the drift bench's search partly take back. K (the VRING-side unit's
 * fingers) moves the centre: one finger more is n UT ln((K+1)/K), 1 mV. Each group is one multi-finger device
 * with its drains shared between fingers: few drain instances and no field-edge perimeter on DL. ngspice
 * runs in its HSPICE-compatible mode (the kit's spinit), which bins a group by its finger's width, as drawn.
-xpa O1 INR ts ts sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=15 ad=4.35 as=4.35 pd=24.7 ps=24.7 $ VRES side, base: 15 units
+xpa O1 INR ts ts sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=6 ad=1.74 as=1.74 pd=9.48 ps=9.48 $ VRES side, base: 6 units
 xa0 O1 ga0 ts ts sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VRES side, on while TC0 is low: 1 unit
 xa1 O1 ga1 ts ts sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ VRES side, on while TC1 is low: 2 units
 xa2 O1 ga2 ts ts sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=6.32 ps=6.32 $ VRES side, on while TC2 is low: 4 units
 xa3 O1 ga3 ts ts sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=12.64 ps=12.64 $ VRES side, on while TC3 is low: 8 units
 xa4 O1 ga4 ts ts sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=25.28 ps=25.28 $ VRES side, on while TC4 is low: 16 units
-xpb DL INF ts ts sky130_fd_pr__pfet_01v8 w=540 l=0.5 nf=540 ad=156.6 as=156.6 pd=853.2 ps=853.2 $ VRING side, base: 15 units
+xpb DL INF ts ts sky130_fd_pr__pfet_01v8 w=216 l=0.5 nf=216 ad=62.64 as=62.64 pd=341.28 ps=341.28 $ VRING side, base: 6 units
 xb0 DL gb0 ts ts sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=36 ad=10.44 as=10.44 pd=56.88 ps=56.88 $ VRING side, on while TC0 is high: 1 unit
 xb1 DL gb1 ts ts sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=72 ad=20.88 as=20.88 pd=113.76 ps=113.76 $ VRING side, on while TC1 is high: 2 units
 xb2 DL gb2 ts ts sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=144 ad=41.76 as=41.76 pd=227.52 ps=227.52 $ VRING side, on while TC2 is high: 4 units

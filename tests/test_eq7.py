@@ -158,3 +158,14 @@ def test_no_working_point_fails():
 def test_cli_fails_on_a_missing_file(tmp_path):
     assert eq7.main(["--ring", str(tmp_path / "none.log"), "--offset", f"{CASES / 'eq7_offset.txt'}@27", "--r-mohm", "50"]) == 1
     assert eq7.main(["--ring", str(CASES / "eq7_ring.txt"), "--offset", str(CASES / "eq7_offset.txt"), "--r-mohm", "50"]) == 1
+
+
+def test_cli_names_an_offset_log_with_no_table(tmp_path, capsys):
+    print("checking that an offset log without its table is reported as such, not as a missing temperature")
+    empty = tmp_path / "offset.log"
+    empty.write_text("offset tt: no table\n")
+    assert eq7.main(["--ring", str(CASES / "eq7_ring.txt"), "--offset", f"{empty}@27", "--r-mohm", "50"]) == 1
+    err = capsys.readouterr().err
+    assert "no vos table" in err and "LOG@TEMP" not in err
+    assert eq7.main(["--ring", str(CASES / "eq7_ring.txt"), "--offset", f"{CASES / 'eq7_offset.txt'}@warm", "--r-mohm", "50"]) == 1
+    assert "LOG@TEMP" in capsys.readouterr().err

@@ -89,7 +89,7 @@ def test_row_ends_are_dummies():
 
 @pytest.mark.parametrize("edit", [
     (r"(xb2 .*?)nf=144", r"\1nf=143"),       # a binary group one finger short
-    (r"(xpb .*?)nf=540", r"\1nf=537"),       # base units unequal on the two sides
+    (r"(xpb .*?)nf=216", r"\1nf=213"),       # base units unequal on the two sides
     (r"(xa1 .*?)w=2 l=0.5 nf=2", r"\1w=3 l=0.5 nf=2"),  # a finger of another width
     (r"^xpa .*$", r"* xpa removed"),         # a base group missing
     (r"(xmd PG PG VDD) drato_core_mu", r"\1"),  # a device with no model

@@ -306,9 +306,15 @@ def main(argv=None):
         for item in args.offset:
             path, sep, temp = item.rpartition("@")
             try:
-                tables[float(temp)] = read_offset(Path(path).read_text())
+                temp_c = float(temp) if sep else math.nan
             except ValueError:
-                raise Eq7Error(f"--offset {item}: give LOG@TEMP") from None
+                temp_c = math.nan
+            if not math.isfinite(temp_c):
+                raise Eq7Error(f"--offset {item}: give LOG@TEMP")
+            try:
+                tables[temp_c] = read_offset(Path(path).read_text())
+            except Eq7Error as error:
+                raise Eq7Error(f"--offset {path}: {error}") from None
         codes = offsets(tables)
         temp_ref = min(tables, key=lambda temp: abs(temp - 27.0))
         vos = tables[temp_ref]
