@@ -44,7 +44,7 @@ def splice(readme_text, table_text, source):
         raise TableError("the README needs exactly one pair of result markers, in order")
     head, rest = readme_text.split(BEGIN)
     _, tail = rest.split(END)
-    block = [BEGIN, "", f"Made by {source}. Transistor rows come from the schematic netlists; no row of this table simulates an extracted layout yet.", ""]
+    block = [BEGIN, "", f"Made by {source}. Transistor rows come from the schematic netlists of every cell but the drawn core (drato_core), which is its extraction with each group's fingers merged (make merged).", ""]
     block += rows(table_text) + ["", END]
     return head + "\n".join(block) + tail
 

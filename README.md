@@ -127,12 +127,21 @@ and its box drift. Give it Vos at 0, 27 and 70 C: taken as PTAT from one tempera
 first cut's prediction 39 ppm/C away from the whole circuit, and with three temperatures 16 ppm/C
 (`docs/failures.md`). The string's R at an FT code comes from `tools/drift.py`'s `string_resistance`.
 
-Run on the redesign at each corner (ring bench per corner, offset bench at 0, 27 and 70 C of each corner's
-process, supply and passives from scratch corners, string at 38.3 MOhm; schematic, commit 2919717), it
-predicts: tt, code 16, 324 ppm/C (the whole circuit's drift bench gave 310 ppm/C at TC 15, 14 ppm/C apart),
-and 251 ppm/C even with a continuous code, from a 2.2% bow of F at mid temperature; ss_cold, the code rails at
-31 (551 ppm/C); ff_hot, the code rails at 0 (2771 ppm/C), as the ring's charge per cycle climbs above 35 C.
-The drift row can't be met by trimming this ring (`docs/failures.md`).
+With `--trim-khz 32` it trims R at each code as the drift bench trims FT, so that F(27 C) is on the
+target, and reports that R (`r_25c_mohm`); without it every corner used one R, which put ff_hot's code 2
+apart from the whole circuit's rail. Run on ring attempt 2 at each corner (ring bench per corner, offset
+bench at 0, 27 and 70 C of each corner's process, supply and passives from scratch corners; schematic):
+
+| corner | array base 15 (commit 49926cb) | base 6 (commit 4affaee) |
+|---|---|---|
+| tt | code 17, 225 ppm/C (whole circuit: TC 17, 234.5 ppm/C) | code 17, 229 ppm/C |
+| ss_cold | code 31 (rail), 402 ppm/C | code 31, F(0) - F(70) = -32 Hz, 238 ppm/C |
+| ff_hot | code 0 (rail), 389 ppm/C | code 3, 280 ppm/C |
+
+The bow of F is almost all ln(1 - Vos/VRING): VRING falls 3.3e-3/K, and the offset's own law is convex and
+less than PTAT. The calculation gives 168 ppm/C at tt for a PTAT offset through its 27 C value against 222
+for the offset bench's law, so neither the ring nor the array alone brings the drift row within 150 ppm/C
+(`docs/failures.md`).
 
 ## Layout
 

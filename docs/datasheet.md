@@ -9,15 +9,16 @@ the string's voltage. The temperature code TC sets Vos and cancels the resistor'
 frequency code FT sets R.
 
 The TC array is binary-weighted on both sides of the OTA's input pair: each TC bit switches 2^k units
-onto the VRING side and the same number off the VRES side, so Vos = n UT ln(3 x 36 x (15 + TC) / (46 - TC)).
-Because both sides move, the steps are nearly equal (2.4 to 2.9 mV over codes 3 to 28 at tt) and the
-codes 3 to 28 span about 63 mV around 166 mV, where a one-sided binary array of the same steps would span
-about 40 mV.
+onto the VRING side and the same number off the VRES side, over a base of 6 units a side, so
+Vos = n UT ln(3 x 36 x (6 + TC) / (37 - TC)). Because both sides move, the codes reach 103 to 240 mV at tt
+around the same centre as a one-sided array, in steps of 3.4 mV at mid codes to 5.5 mV at codes 3 and 28
+(offset bench, schematic, commit 4affaee). The base is small so that every process corner finds a code:
+the corners need 118 to 241 mV at 27 C; the price is steps above the 3 mV that the slope would want.
 
-This is a first cut. Every figure below comes from simulation of the schematic netlists (kit devices;
-estimated wire loads outside the core), at the run named beside it. The core is drawn (README, "Layout")
-and its own row is judged on its extraction, but the whole-circuit figures are not yet from the extracted
-core, and the production trim procedure is preliminary until the calibration controller exists.
+This is a first cut. Every figure below comes from simulation: the drawn core (mirror, OTA, TC array and
+decode) as its extraction with each group's fingers merged, the other blocks as schematic netlists with
+estimated wire loads, at the run named beside it. The production trim procedure is preliminary until the
+calibration controller exists.
 
 ## Pins
 

@@ -494,3 +494,58 @@ What a next attempt needs:
 - a decision on VRING headroom at ss, 0 C (about 0.9 V with high-VT switches);
 - a reference whose ratio is measured, for example in a deep n-well so that its bodies can sit at the sources;
 - a way to take the switch thresholds out of the swing: a trip point set by a ratio of VRING, which was not built here.
+
+## Drift, redesign attempt 3: the array's base cut to 6 units; every corner lands on a TC code
+Cause taken on: the code railed at ss_cold and ff_hot (attempt 2), since the corners need 118 to 241 mV of
+offset at 27 C and the array gave 127 to 209 mV. Change: the base of each side from 15 to 6 units
+(`cells/drato_core.spice`), so Vos = n UT ln(3 x 36 x (6 + TC) / (37 - TC)) spans 103 to 240 mV at tt
+(98 to 229 mV at ss_cold, 115 to 264 mV at ff_hot; offset bench, schematic, commit 4affaee), around the same
+centre. The steps over codes 3-28 grow from at most 3.0 mV to 3.4-5.5 mV at tt (5.8 mV at ss_cold, 5.6 mV
+at ff_hot): up to half a step of slope left after the code. The drift search's law follows the base
+(`--law balanced:6`). The layout follows the schematic (13 x 3 grid, 1,522 fingers, DRC and LVS clean).
+
+Prediction (`tools/eq7.py --trim-khz 32`, ring attempt 2): tt code 17, 229 ppm/C; ss_cold code 31 with
+F(0) - F(70) = -32 Hz, 238 ppm/C; ff_hot code 3, 280 ppm/C.
+
+Whole circuit, drift bench on the merged extraction of the drawn core (scratch copy of commit 4affaee,
+`signoff sim signoff/drato.toml drift --corner C`; the runs were stopped before their last points to free
+the cores for CI, so their box figures come from the clean-clone run below):
+- tt: FT 29 from 33394 Hz; F(0) - F(70) -1567 Hz at TC 8 and +977 Hz at TC 23; -84 Hz at TC 17 and +81 Hz
+  at TC 18, so TC 18; FT 27 (32151 Hz at 27 C); 31702 / 32048 / 32186 Hz at 0 / 17.5 / 35 C.
+- ss_cold: FT 10; -3319 Hz at TC 8, -1367 Hz at TC 23, +153 Hz at TC 31, so TC 31; FT 0 (32015 Hz at
+  27 C; FT 1 gives 31538 Hz): the string's lowest R is just enough here.
+- ff_hot: FT 55; TC 4 (F(0) - F(70) -35 Hz; +242 Hz at TC 5); FT 62 and 63 give 33456 and 33189 Hz at
+  27 C: FT rails at 63, 3.7% above 32 kHz. The lower code's smaller offset raises F, and the string's
+  highest R does not bring it back (pending `ft-reach`).
+- osc bench at tt on the same copy: 33.22 kHz low range, ratio 3.911 (was 3.927 with the base of 15): the
+  VRES side now carries the loop's current in 21 units at TC 16 instead of 30, so its offset rises more
+  from the low to the high range's current.
+
+Clean-clone `.ci/run` of commit 58b9f51 (the same circuit; drift row on the merged extraction), F at the
+final codes at 0 / 17.5 / 35 / 52.5 / 70 C:
+
+| corner | TC, FT | F (Hz) | box |
+|---|---|---|---|
+| tt | 18, 27 | 31702 / 32048 / 32186 / 32084 / 31672 | 229.8 ppm/C |
+| ss_cold | 31, 0 | 31457 / 31876 / 32079 / 32038 / 31692 | 279.3 ppm/C |
+| ff_hot | 4, 63 | 32707 / 33071 / 33229 / 33143 / 32578 | 282.3 ppm/C |
+
+Every corner now lands on a code, and tt is 5 ppm/C better than attempt 2; the row is still missed by 80
+to 130 ppm/C. F bows 1.6 to 1.8% at 35 C against the mean of 0 and 70 C at every corner: what is left is the
+curvature of ln(1 - Vos/VRING), not the code's reach. The design calculation predicted 229, 238 and 280 ppm/C
+(tt, ss_cold, ff_hot): within 1, 41 and 2 ppm/C. This was the third and last drift attempt on the redesign;
+the row stays pending with these figures. The next redesign must change what makes Vos/VRING convex:
+VRING's fall and the offset's sub-PTAT, convex law (the note on the design calculation at each corner's
+trimmed R above), or give the offset less slope to cancel, with a string of a smaller temperature
+coefficient; neither was studied here.
+
+## Osc bench at ss_cold: the high range wanders by 4% after drift attempt 3
+Clean-clone run of commit 58b9f51 (TC array base of 6 units, the whole-circuit rows on the merged extraction
+of the drawn core): at ss, 0 C, 1.62 V the low range settles at 27.51 kHz, but after RANGE goes high the
+high range wanders between 106.9 and 111.2 kHz in 0.1 ms windows and is still 1.8% off at the end of its
+window, so the osc bench's post gives no value for range_ratio there, nor for the 10 us-ramp start-up;
+at 27 C it drifts from 103.4 to 104.3 kHz and misses by 1.04%. From a 1 ms ramp the same corner passes.
+The loop row (a one-LSB FT step in each range) is met at ss_cold. At commit cf9bc22 (base of 15, schematic
+core) the high range settled at every corner. Not found yet: which of the two changes brings it. The array's
+smaller VRES side and the core's wiring capacitance on O1, DL and ts both move the loop's poles. The rows
+stand in signoff/pending; the next run is the osc bench at ss_cold on the schematic core with the base of 6.

@@ -25,15 +25,15 @@ a line says otherwise, and name the command that made them.
 | S-2 tap at every FT code | tap_ratio row at every corner | 3.996 to 3.998 over 64 codes at tt | met at tt |
 | R-1 drift bounded by curvature | `tools/eq7.py` (design calculation from block runs); ring bench; drift row | first cut at tt: eq. 7 with the ring at five temperatures and Vos from offset runs at 0, 27 and 70 C gives a best box of 219 ppm/C at code 10; the whole circuit gives 235 ppm/C at code 12 (settled drift bench): 16 ppm/C apart, inside the 30 ppm/C the calculation must hold before it is trusted. With Vos taken as PTAT from 27 C alone it gives 196 ppm/C (39 apart), so the calculation takes Vos at three temperatures; redesign at each corner (ring bench per corner, offset at 0, 27, 70 C; schematic): tt 324 ppm/C at code 16 against the whole circuit's 310 at TC 15 (14 ppm/C apart), ss_cold rails at 31 (551), ff_hot rails at 0 (2771); with ring attempt 2: tt 222 at code 18 (continuous code 160), ss_cold 272 (continuous 158), ff_hot 319 at code 2 (docs/failures.md) | open: the calculation holds on the redesign; it predicts no code under 150 ppm/C with ring attempt 2, from VRING's fall |
 | R-2 non-MIM charge | ring bench at every corner, 0, 27, 35, 70 C, both ranges | non-MIM share 12.8-16.4% at tt, 11.3-12.4% at ss_cold, 15-33% at ff_hot (was 44% at tt); Ceq 592 fF at tt, 27 C (`signoff sim ... ring --corner X`, ring commit b43163e); ring attempt 2 (high-VT pull-ups, dead-band buffer): 11.9-12.6% at tt, 10.6-11.0% at ss_cold, 13.4-15.7% at ff_hot; Ceq bow at 35 C -0.12%, -0.01%, -0.69% (ring bench, schematic) | nearly met: 15.7% and a 0.69% bow at ff, 70 C |
-| R-3 logarithmic TC steps | offset bench prints every step, the span and the largest step over codes 3-28 | two-sided binary array: span 63.0 mV, steps 2.36-2.91 mV at tt; 59.7 mV and at most 3.00 mV at ss_cold; 69.3 mV and at most 3.24 mV at ff_hot (`signoff sim ... offset --corner X --samples 0`) | met at tt and ss_cold; ff_hot's largest step is 3.24 mV |
+| R-3 logarithmic TC steps | offset bench prints every step, the span and the largest step over codes 3-28 | two-sided binary array on a base of 6 units (drift attempt 3): codes 0-31 reach 103-240 mV, steps 3.42-5.45 mV over codes 3-28 at tt; 98-229 mV and 3.11-5.80 mV at ss_cold; 115-264 mV and 3.24-5.61 mV at ff_hot (`signoff sim ... offset --corner X --samples 0`, schematic, commit 4affaee). The base of 15 gave 63 mV of span in steps of at most 3.0 mV, which no corner but tt could use | open: the steps exceed 3 mV; the wider reach was chosen so that every corner lands on a code |
 | R-4 range ratio at fast corners | range_ratio row; `mirror_ratio` row (50 samples); ring bench's low minus high Ceq | mirror ratio moves 0.067% between ranges at 3 sigma (limit 0.3%, clean-clone run); ring Ceq low minus high +0.48% at tt, 27 C, +1.58% at tt, 70 C, +1.67% at ff_hot, 27 C; range_ratio 3.920 at tt, 3.911 at ss_cold, no value at ff_hot (clean-clone run); ring attempt 2: Ceq range difference at most 0.57% at tt, 0.30% at ss_cold, 1.47% at ff_hot (ring bench); osc bench at tt with it 3.927 (schematic); whole circuit at every corner: see the README's table; clean-clone run of commit cf9bc22: 3.927 (tt), 3.913 (ss_cold), 3.966 (ff_hot) | open: met at tt and ff_hot, missed at ss_cold by 0.007 |
 | R-5 zero-current state after start | osc bench at the R-5 crossing (ss, 0 C, 1.62 V, res and cap low; scratch corner); restart row | the precharge's switch now latches off before its capacitor is grounded: the crossing runs at 44.58 kHz from 2.0 ms through RANGE up and back (scratch `signoff sim ... osc --corner r5`); VRING's peak 0.755 V against 0.646 V final | answered for the precharge's fault; the overshoot is not reduced, and the osc bench's post-processing can't time this start inside its window |
-| R-6 array leakage at ff, 70 C | `benches/core_leak.sp` (design run) | 65 pA on DL against 1.33 nA: 1.92 mV of Vos at ff_hot (target 0.5 mV); 0.05 mV at tt | open |
+| R-6 array leakage at ff, 70 C | `benches/core_leak.sp` (design run) | 52.6 pA on DL: 1.14 mV of Vos at ff_hot with the base of 6 units (1.39 mV with 15; target 0.5 mV), the same within 0.03 mV at gmin 1e-15 S (`signoff sim ... core_leak --corner ff_hot --schematic`, commit 4affaee) | open (pending `core-leakage`) |
 | R-7 typed-in operating point | offset bench | the bench now runs the loop with the real string, core, filters and start-up (a diode NMOS stands in for the ring) and clamps the core at that point; code margin 12.5 at tt without mismatch | built; trim_coverage as in CI's table |
 | R-8 CI time | CI log prints each configuration's time; drift points of a stage in parallel | the clean-clone `signoff run` of commit 3870277 took 3986 s for its rows on 8 cores; the offset bench's 50 samples now solve a loop each; the clean-clone `.ci/run` of commit cf9bc22: 4610 s in all, 4327 s of it for signoff/drato.toml and 270 s for signoff/drato_core.toml | open: over the 60-minute target (pending `ci-time`) |
 | R-9 unsettled drift points | drift bench: a point counts when two consecutive 10-period windows agree within 100 ppm, or the run goes on (twice at most); the log prints each point's settling | first cut at tt: the old bench's 35 C point read 32089.6 Hz, the settled one 32159.6 Hz (final windows 32166-32168 Hz); box 201.7 against 234.9 ppm/C | built |
 | P-1 drift targets | ring bench, `tools/eq7.py` | beta 2.19e-3 (tt), 1.77e-3 (ss_cold), 2.57e-3 (ff_hot); Ceq rise 0-70 C +4.1% at tt with Ceq(35) 1.07% below the mean of the ends; ring attempt 2: beta 3.28e-3 (tt), 2.71e-3 (ss_cold), 3.71e-3 (ff_hot), worse; Ceq rise 0-70 C 0.84% at tt, bow at 35 C -0.12% | open: the bow is met at tt and ss_cold; beta is missed further |
-| P-2 TC span and steps | offset bench | see R-3 | met at tt |
+| P-2 TC span and steps | offset bench | see R-3 | open: reach met at every corner, steps up to 5.8 mV |
 | P-3 RANGE-edge charge | ring bench: VRING step on a RANGE edge with VRING fed from a current | 27-30 mV at tt, 29-33 mV at ss_cold, 25-27 mV at ff_hot (target 30 mV); ring attempt 2: at most 21.1, 21.6, 19.3 mV at tt, ss_cold, ff_hot | met |
 | P-4 restart | restart row (PG held at VDD for 0.3 ms, then released) | 0.72, 0.58 and 1.02 ms at tt, ss_cold and ff_hot (`signoff sim ... restart --corner X`, start commit 7ef0112); the start cell draws 0.22 nA in the low range, 0.72 nA in the high range ; after the start cell's copy moved to the mirror's 2/8 unit (commit 848925c): 0.35 ms at ss_cold and 1.11 ms at ff_hot (`signoff sim ... restart --corner X`; tt not rerun) | met for a dropout in which O1 keeps its charge; a restart from a discharged O1 without a ramp rests on a leakage pull-up and takes seconds (pending `restart-discharged`) |
 | P-5 trim order cost | drift bench: FT from one measured F and the string's R(FT), the code and its neighbours in parallel | 16 runs a corner in five stages (first cut at tt) | built |
