@@ -38,9 +38,8 @@ The defaults are the typical corner's design codes. A part must be trimmed in pr
 ## Results
 
 The rows of the specification, from the sign-off command's own tables of the runs named below. Every
-figure comes from transistors (the schematic netlists, with estimated wire loads outside the core); the
-drawn core is judged on its extraction in its own configuration, no whole-circuit row simulates it yet, and
-the model's rows are not built. CI's `signoff run` judges every row at every corner
+figure comes from transistors: the drawn core as its merged extraction (`make merged`), the other blocks
+as schematic netlists with estimated wire loads; the model's rows are not built. CI's `signoff run` judges every row at every corner
 and prints its table; `make table` copies that table here. Rows that are not met, and parts not built yet,
 are listed in `signoff/pending`.
 
