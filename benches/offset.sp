@@ -24,21 +24,36 @@ xring vring vring 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 vxd xd 0 {x_design}
 
 * 2. the same core held at that working point: clamps (1e15 ohm, open, while the loop runs; then 1 ohm)
-* hold VRES, PG (the tail current) and the OTA's output O1 at their levels, and VRING at vcg. vco1 then
-* carries the VRES side's current minus the mirrored VRING side's: zero where VRING - VRES is the offset
+* hold VRES, PG (the tail current) and the OTA's output O1 at their levels, and VRING at vcg plus the
+* servo's output, kept within 20 to 350 mV of VRES. vco1 then carries the VRES side's current minus the
+* mirrored VRING side's: zero where VRING - VRES is the offset
 rcr vres nres 1e15
 vcr nres 0 0
 rcg vring nring 1e15
-vcg nring 0 0
+bcg nring 0 v = {min(max(v(ncg) + v(sv), v(nres) + 0.02), v(nres) + 0.35)}
+vcg ncg 0 0
 rcp pg npg 1e15
 vcp npg 0 0
 rco o1 no1 1e15
 vco1 no1 0 0
 
+* 3. servo: a PI controller moves VRING until vco1 carries no current, so that one transient finds the
+* offset at each code in turn (a DC point of this deck restarts from scratch in the kit's HSPICE mode: 0.3
+* to 0.9 s, 650 to 1700 iterations, against 3 to 4 iterations a time step). The core answers a VRING
+* step with 12% of its current at once and the rest through a 30 us pole (DL and the tail node), about
+* 0.17 nA/mV in all (tt). Integral gain 300 x 0.17 nA/mV into 1 nF: 20 us; the 30 kOhm zero takes back the
+* 30 us pole. The input is clipped at 1 nA, so that the code edges' charge (uA for tens of ns) cannot
+* throw VRING off. It runs only while son is high: never in an operating point (son's DC value is 0)
+bsv sv 0 i = {300*1n*tanh(i(vco1)/1n)*v(son)}
+vson son 0 0
+rsv sv svc 30k
+csv svc 0 1n
+rsl svc 0 1e15
+
 .control
 set num_threads=1
-* DC iteration limits: with the default 100/50, 436 points of a run fell back to gmin stepping and a
-* sample took 225 s at tt; with 400, 87 points and 96 s, the same figures (within 0.1 uV)
+* DC iteration limits for the operating points: with the default 100/50 this deck's DC points fell back
+* to gmin stepping
 option itl1=400 itl2=400
 * the loop's working point: the end of a 3 ms run, settled if it moved less than 0.5 mV over its last 0.5 ms
 tran 2u 3m 0 20u
@@ -56,12 +71,17 @@ print vres_op vring_op vsg_op o1_op vos_loop_mv drift_mv
 let vsup = v(vdd)[n-1]
 let pgv = v(pg)[n-1]
 let vdv = v(xd)[n-1]*vring_op
+* the servo starts near code 0's offset, about 0.6 of the default code's; the slope probe adds 1 mV
+let vcg0 = vres_op + 0.6*(vring_op - vres_op)
+let vcg1 = vcg0 + 1m
 set vsupply = "$&vsup"
 set pgset = "$&pgv"
 set vrset = "$&vres_op"
 set o1set = "$&o1_op"
 set vdset = "$&vdv"
 set okset = "$&loop_ok"
+set vcgset = "$&vcg0"
+set vcg1set = "$&vcg1"
 setplot const
 let vos_design = $vdset
 let loop_ok = $okset
@@ -70,68 +90,73 @@ let vres_held = $vrset
 alter vcr dc = $vrset
 alter vcp dc = $pgset
 alter vco1 dc = $o1set
+alter vcg dc = $vcgset
 alter rcr = 1
 alter rcp = 1
 alter rco = 1
 alter rcg = 1
+* the code counts up from 0 to 31, one code every tcode after a first tfirst at code 0: each TC input (its
+* driver's inverted bit) a pulse train, edges of 1 us. After the largest edge (15 to 16, five bits) the
+* tail node takes about 100 us to recharge, and the servo 300 us more to settle. Code 0 starts from the
+* guess (up to 40 mV away, 0.3 mV/us at the clip; the run's operating point also takes the .ic levels
+* and the default code, which the clamps and the pulses undo at once) and holds the slope probe from 700
+* to 1000 us: the servo stops, holding VRING, VRING steps up by 1 mV, and the current must rise by 20 pA
+* or more (a core that answers VRING, with the right sign; tt 170 pA); then the servo takes code 0 again.
+* Time steps: at most 20 us; trtol 1000 leaves the step to that and to the iteration count, as only the
+* settled ends are read (trtol 50 or 200 gave the same figures within 0.1 uV)
 let vos = vector(32)
-let bad = 1 - loop_ok
-let prev = -1
+let settle_uv = vector(32)
+let iout_pa = vector(32)
+let slope_pa_mv = 0
+let tfirst = 1.5m
+let tcode = 500u
+let bit = 0
+while bit < 5
+  let td = tfirst + (2^bit - 1)*tcode
+  let pw = 2^bit*tcode - 1u
+  let per = 2^(bit + 1)*tcode
+  set tdset = "$&td"
+  set pwset = "$&pw"
+  set perset = "$&per"
+  alter @v.xcodes.vtc{$&bit}[pulse] = [ $vsupply 0 $tdset 1u 1u $pwset $perset ]
+  let bit = bit + 1
+end
+let tstop = tfirst + 31*tcode + 1u
+set tstopset = "$&tstop"
+alter @vson[pwl] = [ 0 0 1u 1 700u 1 701u 0 1000u 0 1001u 1 ]
+alter @vcg[pwl] = [ 0 $vcgset 700u $vcgset 701u $vcg1set ]
+option trtol=1000
+tran 1u $tstopset 0 20u
+* each code's offset at the end of its time (the next edge's start, a breakpoint); settled if it moved
+* less than 20 uV over its last 100 us (the servo's last swing; 8 uV at ff_hot, code 24, where the end is
+* within 1 uV) and vco1 carries less than 1 pA (6 uV of offset)
+let vd = v(vring) - v(vres)
 let code = 0
-* each code: a 1 mV sweep from 0.5 mV to 10.5 mV above the last code's offset finds the crossing (linear
-* interpolation over 1 mV of an exponential in n UT: a few microvolts; the array's steps are 3 to 7 mV);
-* a coarse sweep (3 mV) over the whole range and a 0.25 mV one around it stand in where that misses
 while code < 32
-  let x = $vsupply*(1 - floor(code/16))
-  alter v.xcodes.vtc4 dc = $&x
-  let x = $vsupply*(1 - floor(code/8) + 2*floor(code/16))
-  alter v.xcodes.vtc3 dc = $&x
-  let x = $vsupply*(1 - floor(code/4) + 2*floor(code/8))
-  alter v.xcodes.vtc2 dc = $&x
-  let x = $vsupply*(1 - floor(code/2) + 2*floor(code/4))
-  alter v.xcodes.vtc1 dc = $&x
-  let x = $vsupply*(1 - code + 2*floor(code/2))
-  alter v.xcodes.vtc0 dc = $&x
-  let found = -1
-  if prev > 0
-    let lo = vres_held + prev + 0.5m
-    let hi = vres_held + prev + 10.5m
-    dc vcg $&lo $&hi 1m
-    let win_{$&code} = -1
-    meas dc win_{$&code} when i(vco1)=0
-    let found = win_{$&code}
-    destroy all
-  end
-  if found = -1
-    let lo = vres_held + 0.03
-    let hi = vres_held + 0.33
-    dc vcg $&lo $&hi 3m
-    let coarse_{$&code} = -1
-    meas dc coarse_{$&code} when i(vco1)=0
-    let found = coarse_{$&code}
-    destroy all
-    if found = -1
-      let bad = bad + 1
-      let found = vres_held
-    end
-    let lo = found - 4.5m
-    let hi = found + 4.5m
-    dc vcg $&lo $&hi 0.25m
-    let fine_{$&code} = -1
-    meas dc fine_{$&code} when i(vco1)=0
-    let found = fine_{$&code}
-    destroy all
-    if found = -1
-      let bad = bad + 1
-      let found = vres_held
-    end
-  end
-  let vos[code] = found - vres_held
-  let prev = vos[code]
+  let tend = tfirst + code*tcode
+  let ie = mean(time le (tend + 1n))*length(time) - 1
+  let ib = mean(time le (tend - 100u))*length(time) - 1
+  let vos[code] = vd[ie]
+  let settle_uv[code] = abs(vd[ie] - vd[ib])*1e6
+  let iout_pa[code] = abs(i(vco1)[ie])*1e12
   let code = code + 1
 end
+let ia = mean(time le (700u + 1n))*length(time) - 1
+let ib = mean(time le (1000u + 1n))*length(time) - 1
+let slope_pa_mv[0] = (i(vco1)[ib] - i(vco1)[ia])*1e12
+destroy all
+let bad = 1 - loop_ok + (slope_pa_mv lt 20)
+let code = 0
+while code < 32
+  let bad = bad + (settle_uv[code] ge 20) + (iout_pa[code] ge 1) + (vos[code] le 0.03) + (vos[code] ge 0.33)
+  let code = code + 1
+end
+let settle_max_uv = vecmax(settle_uv)
+let iout_max_pa = vecmax(iout_pa)
+print settle_max_uv iout_max_pa slope_pa_mv
 if bad > 0
-* no crossing at some code, or a false or unsettled working point: fail by name
+* no settled crossing at some code, a core that does not answer VRING, or a false or unsettled working
+* point: fail by name
   dc vcg 0 0.01 0.01
   meas dc code_margin when i(vco1)=1
   meas dc vos_mv when i(vco1)=1

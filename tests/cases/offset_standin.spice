@@ -23,8 +23,9 @@ vf f 0 {0.33 + vos0 + nut*ln(31/30)}
 rf f VRING 1k
 vp p 0 0.9
 rp p PG 1k
-* the output current crosses zero where VRING - VRES is the law's Vos at the pins' code
-bi O1 VSS i = {gain*1n*tanh((v(VRING) - v(VRES) - nut*ln((15 + 16*u(v(TC4)-0.9) + 8*u(v(TC3)-0.9)
+* the output current crosses zero where VRING - VRES is the law's Vos at the pins' code, and flows into
+* O1 above it, as the real core's does (the bench's servo needs the sign)
+bi VSS O1 i = {gain*1n*tanh((v(VRING) - v(VRES) - nut*ln((15 + 16*u(v(TC4)-0.9) + 8*u(v(TC3)-0.9)
 + + 4*u(v(TC2)-0.9) + 2*u(v(TC1)-0.9) + u(v(TC0)-0.9))/(46 - 16*u(v(TC4)-0.9) - 8*u(v(TC3)-0.9)
 + - 4*u(v(TC2)-0.9) - 2*u(v(TC1)-0.9) - u(v(TC0)-0.9))) - vos0)/5m) + 0.5n*(1 - gain)}
 .ends drato_core

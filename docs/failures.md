@@ -549,3 +549,20 @@ The loop row (a one-LSB FT step in each range) is met at ss_cold. At commit cf9b
 core) the high range settled at every corner. Not found yet: which of the two changes brings it. The array's
 smaller VRES side and the core's wiring capacitance on O1, DL and ts both move the loop's poles. The rows
 stand in signoff/pending; the next run is the osc bench at ss_cold on the schematic core with the base of 6.
+
+## Offset bench: DC sweeps at 96 s a sample, and one false DC point at ss_cold
+The trim_coverage row runs the offset bench for 50 mismatch samples; each took about 96 s at tt (300 s at
+ss_cold), nearly all in DC points: in the kit's HSPICE-compatible mode every point of a sweep cost as
+many iterations as an operating point from scratch (650 to 1700 in this deck; itl2 at 5 or at 1000 gave
+the same count), and a code took eleven. Fix: one transient in which a PI servo on VRING holds the O1
+clamp's current at zero while pulse trains count the code from 0 to 31 (`benches/offset.sp`): 5 to 7 s a
+sample, Vos within 2 uV of the sweeps at every code, code_margin within 0.0004 codes (tt with 3 mismatch
+samples, ss_cold, ff_hot; `signoff sim signoff/drato.toml offset --corner C --samples 0|3`, schematic). The
+exception is code 24 at ss_cold, which the sweeps read 0.88 mV high: operating points there at 191.95 and
+192.30 mV land on a false state with -0.88 mA in the clamp, between +114 pA at 192.65 mV and -84 pA at
+191.60 mV, which put the crossing at 192.04 mV; the servo reads 192.041 mV. On the way: a plain integrator
+rang for 300 us after each code edge and took the edges' charge as error (fix: a zero against the core's
+30 us pole, and the input clipped at 1 nA); the test's stand-in core drove its current out of O1 where the
+real core drives it in, which a sweep does not see and a servo runs away from (fix: the stand-in's sign);
+and a core whose current does not answer VRING reads as settled (fix: a 1 mV slope probe at code 0 that
+must move the current by 20 pA).
