@@ -16,7 +16,7 @@ xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=16 ft=25
 vrangen rangen 0 pwl(0 0 10u {vdd*(1-rng)})
 xrange rangen 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 xcore vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 inr inf o1 dl drato_core
-xcomp vdd 0 vres vring inr inf o1 dl drato_comp
+xcomp vdd 0 vres vring inr inf o1 dl range drato_comp
 xres vdd 0 vres range ft5 ft4 ft3 ft2 ft1 ft0 drato_res
 xring vdd 0 vring range out outb drato_ring
 cout out 0 4f
@@ -27,7 +27,7 @@ coutb outb 0 4f
 vddb vddb 0 {vdd}
 xcodesb vddb 0 tcb4 tcb3 tcb2 tcb1 tcb0 ftb5 ftb4 ftb3 ftb2 ftb1 ftb0 drato_codes tc=16 ft=25
 xota vddb 0 vresb vringb pgb tcb4 tcb3 tcb2 tcb1 tcb0 inrb infb o1b dlb drato_core
-xcompb vddb 0 vresb vringb inrb infb o1b dlb drato_comp
+xcompb vddb 0 vresb vringb inrb infb o1b dlb 0 drato_comp
 * the start-up cell on the second core's PG: its kick counts in the error where the copy is absent
 xstartb vddb 0 pgb drato_start
 vresb vresb 0 0.4

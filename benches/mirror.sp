@@ -14,7 +14,7 @@ vring vring 0 {vring_dc}
 vpg pg 0 {vdd-0.8}
 xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=16 ft=25
 xdut vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 inr inf o1 dl drato_core
-xcomp vdd 0 vres vring inr inf o1 dl drato_comp
+xcomp vdd 0 vres vring inr inf o1 dl 0 drato_comp
 vil il 0 {i_low}
 vih ih 0 {i_high}
 

@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 .ic v(vres)=0.33 v(vring)=0.5 v(pg)={vdd-0.8} v(o1)=0.35
 xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc={tc_default} ft=25
 xdut vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 inr inf o1 dl drato_core
-xcomp vdd 0 vres vring inr inf o1 dl drato_comp
+xcomp vdd 0 vres vring inr inf o1 dl 0 drato_comp
 xres vdd 0 vres 0 ft5 ft4 ft3 ft2 ft1 ft0 drato_res
 xstart vdd 0 pg drato_start
 xring vring vring 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

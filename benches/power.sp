@@ -17,7 +17,7 @@ xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=16 ft=25
 xrange 0 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 
 xcore vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 inr inf o1 dl drato_core
-xcomp vdd 0 vres vring inr inf o1 dl drato_comp
+xcomp vdd 0 vres vring inr inf o1 dl range drato_comp
 xres vdd 0 vres range ft5 ft4 ft3 ft2 ft1 ft0 drato_res
 xstart vdd 0 pg drato_start
 xring vdd 0 vring range out outb drato_ring

@@ -18,12 +18,19 @@ cw_ps ps vss 2f
 cw_pm pm vss 5f
 .ends drato_comp_pre
 
-.subckt drato_comp VDD VSS VRES VRING INR INF O1 DL
+.subckt drato_comp VDD VSS VRES VRING INR INF O1 DL RANGE
 * dominant pole on o1: 8.4 pF of MOS capacitors behind 1.9 MOhm, whose zero (10 kHz) takes back
 * the phase of VRING's pole (ring resistance 6-9 MOhm, 4 pF). Six units, not twelve: after a ramp the
 * OTA's output recovers from 0 V at its adaptive tail's few nA, and half the capacitance halves that
-* time (averaged-ring loop runs: no overshoot after a one-LSB FT step at tt, ss_cold, ff_hot)
-xrz O1 oc VSS sky130_fd_pr__res_xhigh_po_0p35 l=260 $ 1.9 MOhm
+* time (averaged-ring loop runs: no overshoot after a one-LSB FT step at tt, ss_cold, ff_hot).
+* The zero resistor follows the range: above the zero the loop's gain is gm x Rz x (M1's gm x R), and
+* every gm is four times larger in the high range. With 1.9 MOhm in both ranges the drawn core's O1
+* (250 fF of wiring) left the high range in a limit cycle at ss, 0 C (4% of period); 1.0 MOhm in both
+* ranges rang in the low range there, 1.4 MOhm in both still cycled by 0.6% in the high range
+* (docs/failures.md). So RANGE shorts half of it: 1.9 MOhm low, 0.95 MOhm high.
+xrz1 O1 rzm VSS sky130_fd_pr__res_xhigh_po_0p35 l=130 $ 0.95 MOhm, both ranges
+xrz2 rzm oc VSS sky130_fd_pr__res_xhigh_po_0p35 l=130 $ 0.95 MOhm, low range only
+xsz rzm RANGE oc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on: tens of kOhm at VGS 1.1 V; no DC across it, so no leakage path from O1
 xcs0 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
 xcs1 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
 xcs2 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS

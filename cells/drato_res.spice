@@ -3,7 +3,10 @@
 * Unit lengths of res_xhigh_po_0p35: R = 7374.5 ohm/um * (l - 0.0592) + 220 ohm of heads
 * R_min (FT = 0) = 27.9 MOhm, LSB = 1.5% of R_min = 0.418 MOhm, default FT = 25 gives 38.4 MOhm,
 * set by the whole oscillator's 24.69 kHz at 49.7 MOhm (tt, TC 16, x = 0.28 with the two-sided array)
-* Every segment is split 1:3 across the range tap, so the tap is at R/4 at every FT code.
+* Every segment is split 1:3.06 across the range tap, so the tap is at R/4.06 at every FT code: the loop
+* gives the high range 0.9% (ff_hot) to 2.3% (ss_cold) less than the string's ratio, since the offset
+* rises with the current (osc bench, docs/failures.md, range ratio attempt 3), and 4.06 centres the
+* range ratio on 4 over the corners. Each segment's total, and so the low range and FT, is unchanged.
 
 * Trim switch: NMOS, gate high shorts the segment. Off, its source is 0.39 VRES or more above VSS (low range)
 * and it spans its own segment only: channel and junctions leak <= 0.02% of the branch current (ff, 70 C)
@@ -26,54 +29,53 @@ xi2 FT2 g2 VDD VSS drato_res_inv
 xi1 FT1 g1 VDD VSS drato_res_inv
 xi0 FT0 g0 VDD VSS drato_res_inv
 
-* upper quarters of the FT segments: 32, 16, 8, 4, 2, 1 LSB / 4
-xu5 VRES u4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=453.94
+* upper parts of the FT segments: 32, 16, 8, 4, 2, 1 LSB / 4.06
+xu5 VRES u4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=447.23
 xsu5 VRES u4 g5 VSS drato_res_switch
-xu4 u4 u3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=226.98
+xu4 u4 u3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=223.63
 xsu4 u4 u3 g4 VSS drato_res_switch
-xu3 u3 u2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=113.50
+xu3 u3 u2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=111.82
 xsu3 u3 u2 g3 VSS drato_res_switch
-xu2 u2 u1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=56.76
+xu2 u2 u1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=55.92
 xsu2 u2 u1 g2 VSS drato_res_switch
-xu1 u1 u0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=28.40
+xu1 u1 u0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=27.98
 xsu1 u1 u0 g1 VSS drato_res_switch
-xu0 u0 uf VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.23
+xu0 u0 uf VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.02
 xsu0 u0 uf g0 VSS drato_res_switch
 
-* fixed upper quarter, R_min / 4
-* 5.2 um shorter than the lower quarters: takes back the 38 kOhm of the range switch
-xuf uf tap VSS sky130_fd_pr__res_xhigh_po_0p35 l=940.36
+* fixed upper part, R_min / 4.06 less the 38 kOhm (5.2 um) that takes back the range switch
+xuf uf tap VSS sky130_fd_pr__res_xhigh_po_0p35 l=926.39
 
-* lower three quarters of the FT segments, three units each
-xl5a tap l5a VSS sky130_fd_pr__res_xhigh_po_0p35 l=453.94
-xl5b l5a l5b VSS sky130_fd_pr__res_xhigh_po_0p35 l=453.94
-xl5c l5b l4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=453.94
+* lower parts of the FT segments, three units each: (1 - 1/4.06) of the segment
+xl5a tap l5a VSS sky130_fd_pr__res_xhigh_po_0p35 l=456.18
+xl5b l5a l5b VSS sky130_fd_pr__res_xhigh_po_0p35 l=456.18
+xl5c l5b l4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=456.18
 xsl5 tap l4 g5 VSS drato_res_switch
-xl4a l4 l4a VSS sky130_fd_pr__res_xhigh_po_0p35 l=226.98
-xl4b l4a l4b VSS sky130_fd_pr__res_xhigh_po_0p35 l=226.98
-xl4c l4b l3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=226.98
+xl4a l4 l4a VSS sky130_fd_pr__res_xhigh_po_0p35 l=228.10
+xl4b l4a l4b VSS sky130_fd_pr__res_xhigh_po_0p35 l=228.10
+xl4c l4b l3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=228.10
 xsl4 l4 l3 g4 VSS drato_res_switch
-xl3a l3 l3a VSS sky130_fd_pr__res_xhigh_po_0p35 l=113.50
-xl3b l3a l3b VSS sky130_fd_pr__res_xhigh_po_0p35 l=113.50
-xl3c l3b l2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=113.50
+xl3a l3 l3a VSS sky130_fd_pr__res_xhigh_po_0p35 l=114.06
+xl3b l3a l3b VSS sky130_fd_pr__res_xhigh_po_0p35 l=114.06
+xl3c l3b l2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=114.06
 xsl3 l3 l2 g3 VSS drato_res_switch
-xl2a l2 l2a VSS sky130_fd_pr__res_xhigh_po_0p35 l=56.76
-xl2b l2a l2b VSS sky130_fd_pr__res_xhigh_po_0p35 l=56.76
-xl2c l2b l1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=56.76
+xl2a l2 l2a VSS sky130_fd_pr__res_xhigh_po_0p35 l=57.04
+xl2b l2a l2b VSS sky130_fd_pr__res_xhigh_po_0p35 l=57.04
+xl2c l2b l1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=57.04
 xsl2 l2 l1 g2 VSS drato_res_switch
-xl1a l1 l1a VSS sky130_fd_pr__res_xhigh_po_0p35 l=28.40
-xl1b l1a l1b VSS sky130_fd_pr__res_xhigh_po_0p35 l=28.40
-xl1c l1b l0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=28.40
+xl1a l1 l1a VSS sky130_fd_pr__res_xhigh_po_0p35 l=28.54
+xl1b l1a l1b VSS sky130_fd_pr__res_xhigh_po_0p35 l=28.54
+xl1c l1b l0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=28.54
 xsl1 l1 l0 g1 VSS drato_res_switch
-xl0a l0 l0a VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.23
-xl0b l0a l0b VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.23
-xl0c l0b lf VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.23
+xl0a l0 l0a VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.30
+xl0b l0a l0b VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.30
+xl0c l0b lf VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.30
 xsl0 l0 lf g0 VSS drato_res_switch
 
-* fixed lower three quarters, 3 x R_min / 4
-xlfa lf lfa VSS sky130_fd_pr__res_xhigh_po_0p35 l=945.58
-xlfb lfa lfb VSS sky130_fd_pr__res_xhigh_po_0p35 l=945.58
-xlfc lfb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=945.58
+* fixed lower part, three units
+xlfa lf lfa VSS sky130_fd_pr__res_xhigh_po_0p35 l=950.24
+xlfb lfa lfb VSS sky130_fd_pr__res_xhigh_po_0p35 l=950.24
+xlfc lfb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=950.24
 
 * range switch: RANGE high grounds the tap (128 kHz). Two long devices in series: off in the low range with
 * 0.75 VRES across, the stack leaks 0.03% of the branch current at ff, 70 C, VRES 0.15 V (benches/leak.sp);

@@ -275,6 +275,7 @@ class Row:
     y: float = 0.0       # diffusion centre, set when stacked
     x0: float = 0.0
     lanes: dict = field(default_factory=dict)   # (net, role) -> y relative to the diffusion centre
+    shields: tuple = ()  # (quiet net, shield net): the quiet net's lane at the edge, the shield's beside it
     fingers: list = field(default_factory=list)  # (x centre, y centre, tag, gate net) once drawn
 
     def widths(self):
@@ -289,6 +290,11 @@ class Row:
         if self.tie in sd:
             sd.remove(self.tie)
         sd.insert(len(sd) // 2, self.tie)
+        # a quiet net's lane goes to the edge, with a grounded lane between it and the rest: no met2 lane of
+        # another net lies beside it
+        for quiet, shield in self.shields:
+            sd.remove(quiet)
+            sd += [(shield, "shield"), quiet]
         up = []
         down = []
         for isl in self.islands:
@@ -299,7 +305,8 @@ class Row:
         w = self.widths()
         lanes = {}
         for i, n in enumerate(sd):
-            lanes[(n, "sd")] = snap((i - (len(sd) - 1) / 2) * PITCH)
+            key = n if isinstance(n, tuple) else (n, "sd")
+            lanes[key] = snap((i - (len(sd) - 1) / 2) * PITCH)
         lo = min(-w / 2 - GATE_CLEAR, min(lanes.values()) - PITCH)
         hi = max(w / 2 + GATE_CLEAR, max(lanes.values()) + PITCH)
         for i, n in enumerate(down):
@@ -410,6 +417,12 @@ def draw_row(dr, row, exits):
             xs = [s[0] for s in stubs if s[1] == net]
             dr.box("met2", row.x0 - EXIT, y0 + yl - LANE_W / 2, max(xs) + 0.16, y0 + yl + LANE_W / 2)
             exits.append((net, y0 + yl, row.x0 - EXIT))
+    # shield lanes: met2 as long as the lane they guard
+    for quiet, shield in row.shields:
+        yl = row.lanes[(shield, "shield")]
+        xs = [s[0] for s in stubs if s[1] == quiet]
+        dr.box("met2", row.x0 - EXIT, y0 + yl - LANE_W / 2, max(xs) + 0.16, y0 + yl + LANE_W / 2)
+        exits.append((shield, y0 + yl, row.x0 - EXIT))
 
     # gates: poly fingers, straps on their lanes where neighbouring fingers share a net and side
     runs = []
@@ -528,7 +541,10 @@ def make_rows(sizes, cols):
         cur.gates.append(("ts", "up"))
         cur.diffs.append("ts")
         islands.append(cur)
-        row = Row("p", "ts", islands, f"array{r}")
+        # O1 is the OTA's high-impedance output: beside the ts lane, 145 fF of met2 coupling fed the common
+        # source's ripple into it and the high range oscillated at ss, 0 C (docs/failures.md); a VSS lane
+        # now lies between them
+        row = Row("p", "ts", islands, f"array{r}", shields=(("O1", "VSS"),))
         row.cells = [grid[(r, c)] for c in range(cols)]
         tsblock.append(row)
 

@@ -29,7 +29,7 @@ bi VSS O1 i = {gain*1n*tanh((v(VRING) - v(VRES) - nut*ln((15 + 16*u(v(TC4)-0.9) 
 + + 4*u(v(TC2)-0.9) + 2*u(v(TC1)-0.9) + u(v(TC0)-0.9))/(46 - 16*u(v(TC4)-0.9) - 8*u(v(TC3)-0.9)
 + - 4*u(v(TC2)-0.9) - 2*u(v(TC1)-0.9) - u(v(TC0)-0.9))) - vos0)/5m) + 0.5n*(1 - gain)}
 .ends drato_core
-.subckt drato_comp VDD VSS VRES VRING INR INF O1 DL
+.subckt drato_comp VDD VSS VRES VRING INR INF O1 DL RANGE
 * the filters' DC path only
 rr VRES INR 1k
 rf VRING INF 1k

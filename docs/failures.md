@@ -550,6 +550,27 @@ core) the high range settled at every corner. Not found yet: which of the two ch
 smaller VRES side and the core's wiring capacitance on O1, DL and ts both move the loop's poles. The rows
 stand in signoff/pending; the next run is the osc bench at ss_cold on the schematic core with the base of 6.
 
+Cause, found afterwards: the drawn core's wiring on O1, not the base of 6. The osc bench at ss_cold with a
+10 us ramp on the schematic core (base of 6) settles in the high range in 0.047 ms, and on the merged
+extraction it does not settle (`signoff sim signoff/drato.toml osc --corner ss_cold --at tramp=10u`, with
+and without `--schematic`). On the extraction the high range is a limit cycle of the loop, not noise:
+the period swings 9.0 to 9.37 us in a pattern of about four periods, VRES swings 315 mV and O1 250 mV
+peak to peak, where the schematic's VRES is flat. Hand runs of the same deck from the same extraction
+(RANGE up at 1.5 ms, ss, 0 C; scratch copies, period spread over 0.2 ms windows): all of ts's coupling
+capacitors removed, 0.25%; only ts to VSS (870 fF of n-well) removed, 4.4%; only ts to O1 (145 fF)
+removed, 0.3%; ts to DL (292 fF) removed, 2.9%; the 145 fF moved from ts to VSS, 1.9%. So the loop is
+sensitive to O1's own capacitance (its pole behind the 1.9 MOhm zero resistor), and more so when that
+capacitance couples the common source's ripple. The layout drew O1's met2 lane beside ts's in every
+array row, 0.2 um apart.
+
+Fix: (1) the layout puts O1's lane at the edge of each array row with a VSS lane between it and the
+rest (`layout/drato_core.py`): O1 to ts falls from 145 to 39 fF; alone this still cycled by 3%.
+(2) The zero resistor follows the range (`cells/drato_comp.spice`): above the zero the loop's gain is
+gm x Rz x gm x R, four times larger in the high range. Runs on the shielded layout at ss, 0 C: 1.0 MOhm
+in both ranges, high range 0.25% (settled) but the low range rings period to period; 0.5 MOhm, the low
+range rings by 10%; 1.4 MOhm in both, the high range cycles by 0.6%; 1.9 MOhm low and 0.95 MOhm high
+(RANGE shorts half of Rz), both ranges settled, spread 0.25% in the high range as on the schematic.
+
 ## Offset bench: DC sweeps at 96 s a sample, and one false DC point at ss_cold
 The trim_coverage row runs the offset bench for 50 mismatch samples; each took about 96 s at tt (300 s at
 ss_cold), nearly all in DC points: in the kit's HSPICE-compatible mode every point of a sweep cost as
@@ -566,3 +587,19 @@ rang for 300 us after each code edge and took the edges' charge as error (fix: a
 real core drives it in, which a sweep does not see and a servo runs away from (fix: the stand-in's sign);
 and a core whose current does not answer VRING reads as settled (fix: a 1 mV slope probe at code 0 that
 must move the current by 20 pA).
+
+## Range ratio, attempt 3: the string's tap set for the loop's shortfall
+Cause: with the tap at exactly R/4 the range ratio follows the loop, which gives the high range less than
+the string's 4: 3.911 at tt, 3.900 at ss, 0 C and 3.918 at ss, 27 C (osc bench, 10 us ramp, commit bb83c15;
+the ss_cold figures from the schematic core, since the extraction's high range did not settle then), and
+3.966 at ff_hot (commit cf9bc22). The string itself gave 3.991 to 4.000 (tap row). The VRES side's offset
+rises from the low to the high range's current (it carries 3/4 of the branch current in 21 units at TC 16),
+so the loop takes 0.9% (ff_hot) to 2.3% (ss_cold) off the ratio.
+Fix: each FT segment and the fixed part split 1:3.06 across the tap instead of 1:3 (`cells/drato_res.spice`),
+each segment's total unchanged, so the low range, FT's steps and the drift bench's R(FT) stay as they were:
+the string's ratio is 4.056 to 4.060 at tt over all 64 codes (`signoff sim signoff/drato.toml tap --corner tt
+--schematic`), centring the whole circuit's ratio on 4. The tap_ratio row, a row of the project's own,
+keeps its width of 0.5% about the new design value (4.04 to 4.08).
+Result with the zero resistor that follows the range (the note above), merged extraction of the drawn core,
+osc bench with a 10 us ramp (`signoff sim signoff/drato.toml osc --corner C --at tramp=10u`): 3.972 at tt,
+3.959 at ss, 0 C and 3.978 at ss, 27 C, 4.007 at ff, 70 C and 3.962 at ff, 27 C (limit 3.92 to 4.08).
