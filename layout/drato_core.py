@@ -23,7 +23,8 @@ left joins them):
 
 Each row is a stack of horizontal lanes: gate lanes (li1, gates strapped in poly to them) above and below,
 source/drain lanes (met2, met1 stubs from every diffusion) over the devices. Every lane leaves the row on the
-left in met2 and meets its net's met3 riser with a via2. Wells and substrate are tied at each row's ends and
+left in met2 and meets its net's met3 riser with a via2. In the array rows the OTA's high-impedance output
+O1 has the lane at the row's edge, with a grounded (VSS) lane between it and the common source ts. Wells and substrate are tied at each row's ends and
 in a tie strip above every row (Magic's latch-up rules); the substrate has one tie net, VSS. Every port is labelled on its met3 riser.
 """
 import argparse
@@ -293,8 +294,9 @@ class Row:
         # a quiet net's lane goes to the edge, with a grounded lane between it and the rest: no met2 lane of
         # another net lies beside it
         for quiet, shield in self.shields:
-            sd.remove(quiet)
-            sd += [(shield, "shield"), quiet]
+            if quiet in sd:
+                sd.remove(quiet)
+                sd += [(shield, "shield"), quiet]
         up = []
         down = []
         for isl in self.islands:
@@ -419,8 +421,10 @@ def draw_row(dr, row, exits):
             exits.append((net, y0 + yl, row.x0 - EXIT))
     # shield lanes: met2 as long as the lane they guard
     for quiet, shield in row.shields:
-        yl = row.lanes[(shield, "shield")]
         xs = [s[0] for s in stubs if s[1] == quiet]
+        if not xs:
+            continue
+        yl = row.lanes[(shield, "shield")]
         dr.box("met2", row.x0 - EXIT, y0 + yl - LANE_W / 2, max(xs) + 0.16, y0 + yl + LANE_W / 2)
         exits.append((shield, y0 + yl, row.x0 - EXIT))
 

@@ -11,9 +11,10 @@ holds the ring's supply VRING equal to the string's node VRES plus a structural 
 
 The offset is PTAT, made by a width and current imbalance between the two sides of the OTA's input pair.
 Its 5-bit code TC moves binary-weighted units from one side to the other and cancels the resistor's
-temperature coefficient, and the 6-bit code FT trims R. RANGE divides R by four at a tap that every FT
-segment straddles 1:3, and switches three of the four banked units of each ring leg, so the high range
-is four times the low one at every code.
+temperature coefficient, and the 6-bit code FT trims R. RANGE grounds a tap that every FT
+segment straddles 1:3.06, and switches three of the four banked units of each ring leg, so the high range
+is four times the low one at every code: the string's 4.06 takes back the 1 to 2% that the loop's offset,
+higher at the high range's current, takes off.
 
     VDD ─┬───────────────┬─────────────────────────────┬───────────────┐
      drato_start     drato_core: mirror, OTA, TC array   drato_ring        drato_ls ── CLK (1.8 V)
