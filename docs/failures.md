@@ -549,3 +549,20 @@ The loop row (a one-LSB FT step in each range) is met at ss_cold. At commit cf9b
 core) the high range settled at every corner. Not found yet: which of the two changes brings it. The array's
 smaller VRES side and the core's wiring capacitance on O1, DL and ts both move the loop's poles. The rows
 stand in signoff/pending; the next run is the osc bench at ss_cold on the schematic core with the base of 6.
+
+## Line bench, shortened: the 1.98 V window 0.45 ms after the step read ff_hot 50 ppm/V high
+The line bench cut from 6.6 to 3.7 ms (1.62 V window from 1.8 ms, step at 2.5 ms, 1.98 V window from 0.45 ms
+after it, each frequency the least-squares slope of every crossing in 0.65 ms) gave 994.5, 4525.3 and 764.6
+ppm/V at tt, ss_cold and ff_hot against the 6.6 ms deck's 1000.6, 4517.2 and 714.4 (`signoff sim
+signoff/drato.toml line`, merged extraction of the drawn core, commit bb83c15 plus the new deck). Cause, at
+ff, 70 C: the supply step makes the loop ring (150 ppm at 0.35 ms, decaying with about 0.1 ms), which adds
+10 to 15 ppm/V to a window that starts at 0.45 ms; and the simulated frequency at 1.98 V wanders slowly there,
+so that 0.6 ms windows read 647 to 772 ppm/V along 3.5 ms after the step (mean 721, sigma 31, against the
+same 1.62 V window), and the old deck's one window of 30 periods scatters as much. Fix: the 1.98 V window starts 0.6 ms after the step (3.1 to
+3.7 ms, tstop 3.8 ms) and the 1.62 V one at 1.85 ms: 1000.1, 4518.2 and 748.3 ppm/V.
+
+## Scratch line deck: .meas lines with a .control block ran the transient twice
+A copy of the line deck with a `.control` block (`run`, `wrdata`) beside its `.meas` lines ran the whole
+transient twice under `ngspice -b`, and in the second pass the `param=` measures that use `.param` values
+failed ("insertnumber: fails"), so no figure was printed. Fix: a deck with a `.control` block measures
+with `meas` and `let` inside it, as the power and line decks do.
