@@ -4,9 +4,11 @@ DRATO oscillator from a supply ramp, range switched up and back
 .include drive.inc
 
 * supply ramp length (the startup row sets it) and the range timeline: the low range runs 2.5 ms past
-* the ramp's end, so a 1 ms ramp leaves start-up as much time as a 10 us one
+* the ramp's end, so a 1 ms ramp leaves start-up as much time as a 10 us one; the high range 0.6 ms (it
+* settles within 0.1 ms at every corner, and the post reads its last 0.3 ms), the low range again 1 ms
+* (settled within 0.55 ms; the post reads its last 0.3 ms)
 .param tramp=100u
-.param tup={tramp+2.5m} tdown={tramp+3.5m} tstop={tramp+4.7m}
+.param tup={tramp+2.5m} tdown={tramp+3.1m} tstop={tramp+4.1m}
 
 * supply of the IP, and of the load flip-flop apart
 vdd vdd 0 pwl(0 0 {tramp} {vdd})

@@ -19,15 +19,15 @@ def test_string_resistance_follows_the_cell():
     print("checking R(FT) of drato_res against its design values")
     r0 = drift.string_resistance(0, STRING_TEXT)
     lsb = drift.string_resistance(1, STRING_TEXT) - r0
-    assert r0 == pytest.approx(27.85e6, rel=0.01)
-    assert lsb / r0 == pytest.approx(0.015, rel=0.02)
+    assert r0 == pytest.approx(26.95e6, rel=0.01)
+    assert lsb / r0 == pytest.approx(0.0175, rel=0.02)
     assert drift.string_resistance(63, STRING_TEXT) - r0 == pytest.approx(63 * lsb, rel=0.01)
 
 
 def test_ft_step_goes_the_right_way():
     print("checking that a fast oscillator gets a longer string, and a slow one a shorter")
-    # R(25) = 1.375 R(0): 5% fast needs 1.444 R(0), FT 29.6; 5% slow needs 1.310 R(0), FT 20.6
-    assert drift.ft_for(32e3 * 1.05, 25, STRING_TEXT) == 30
+    # R(25) = 1.438 R(0), LSB 1.75% of R(0): 5% fast needs 1.510 R(0), FT 29.1; 5% slow needs 1.370 R(0), FT 21.1
+    assert drift.ft_for(32e3 * 1.05, 25, STRING_TEXT) == 29
     assert drift.ft_for(32e3 / 1.05, 25, STRING_TEXT) == 21
     assert drift.ft_for(32e3, 25, STRING_TEXT) == 25
     assert drift.ft_for(32e3 * 3, 25, STRING_TEXT) == 63
@@ -79,7 +79,7 @@ def test_trim_order_on_a_known_oscillator(tmp_path, monkeypatch, capsys, best, s
     assert status == 0, out + capsys.readouterr().err
     found = figures(out)
     assert found["tc_code"] == round(best)
-    assert found["ft_code"] == 30
+    assert found["ft_code"] == 29  # R(FT) = 1.05 R(25): FT 29.1 on the string of LSB 1.75%
     assert abs(found["f_trim_khz"] - 32.0) < 0.01 * 32.0
     temps = (0.0, 17.5, 35.0, 52.5, 70.0)
     law = [(t, 1 + 1e-6 * (slope * (round(best) - best) * (t - 35) - 0.05 * (t - 35) ** 2)) for t in temps]

@@ -78,4 +78,4 @@ Both plots are of the circuit of commit cf9bc22 at tt (schematic): the ring benc
 
 ![Ring alone: frequency and charge per cycle over VRING](plots/ring_f_vring.png)
 
-![Start-up from a 1 ms supply ramp, RANGE switched up at 3.5 ms and back at 4.5 ms](plots/startup_tt.png)
+![Start-up from a 1 ms supply ramp, RANGE switched up at 3.5 ms and back at 4.1 ms](plots/startup_tt.png)

@@ -620,3 +620,15 @@ A copy of the line deck with a `.control` block (`run`, `wrdata`) beside its `.m
 transient twice under `ngspice -b`, and in the second pass the `param=` measures that use `.param` values
 failed ("insertnumber: fails"), so no figure was printed. Fix: a deck with a `.control` block measures
 with `meas` and `let` inside it, as the power and line decks do.
+
+## FT reach: the string's span was short of the corners' trims
+Cause: with the TC array's base of 6 units the drift bench's trim at ff_hot takes TC 4, whose smaller offset
+raises F, and FT 63, the string's highest R (54.2 MOhm), still gave 33.19 kHz at 27 C, 3.7% above 32 kHz;
+at ss_cold it took FT 0 (27.9 MOhm, 32.01 kHz): the corners need a span of about 2.02 (drift attempt 3's
+clean-clone run) where the string had 1.94 (LSB 1.5% of R_min).
+Fix: R_min 27.0 MOhm and an LSB of 1.75% of it (0.4725 MOhm), span 2.10 (`cells/drato_res.spice`), so that
+FT 63 gives about 56.8 MOhm and FT 2 about 28.0 MOhm: both corners are expected to trim within a step of
+32 kHz, with a margin of about 1.5 and 2 LSB at the two ends. The largest step, 1.75% at FT 0, leaves a
+trim within 0.9% of the target (the calibration row allows 1%). The default FT 25 now gives 38.8 MOhm
+(1% more than before), which brings the untrimmed tt frequency nearer 32 kHz. The figures of the trimmed
+corners come from the drift bench (README's table).
