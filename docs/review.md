@@ -22,11 +22,11 @@ a line says otherwise, and name the command that made them.
 | DR-12 CI time | CI log prints each configuration's time | whole-circuit transients cost 2 to 4 CPU minutes a simulated ms in the low range and about four times that in the high range; a clean-clone run with the longer timelines of an earlier commit had not finished after 60 minutes, so the timelines were shortened | open: CI exceeds the 30-minute aim |
 | DR-13 resistor coefficient | `tests/test_xhigh_tc.py` | R at 0, 27, 70 C at typical, high and low passives within 0.1% of the kit's tc1, tc2; a mismatch sample differs by -0.58% | met |
 | S-1 trim order | drift row (`tools/drift.py`: FT, TC, FT), calibration rows | first cut at tt: FT 25 to 27 from the first point, TC 12, FT back to 25 (`signoff sim ... drift --corner tt`, scratch copy) | built in the drift bench; the calibration rows are not built yet |
-| S-2 tap at every FT code | tap_ratio row at every corner | 3.996 to 3.998 over 64 codes at tt | met at tt |
+| S-2 tap at every FT code | tap_ratio row at every corner | the tap at R/4.06 (range ratio attempt 3): 4.056 to 4.060 over 64 codes at tt, 4.051 to 4.059 at ss_cold, 4.056 to 4.059 at ff_hot (`signoff sim ... tap --corner X --schematic`, commit be2b652 and its parent); before, at R/4: 3.996 to 3.998 at tt | met |
 | R-1 drift bounded by curvature | `tools/eq7.py` (design calculation from block runs); ring bench; drift row | first cut at tt: eq. 7 with the ring at five temperatures and Vos from offset runs at 0, 27 and 70 C gives a best box of 219 ppm/C at code 10; the whole circuit gives 235 ppm/C at code 12 (settled drift bench): 16 ppm/C apart, inside the 30 ppm/C the calculation must hold before it is trusted. With Vos taken as PTAT from 27 C alone it gives 196 ppm/C (39 apart), so the calculation takes Vos at three temperatures; redesign at each corner (ring bench per corner, offset at 0, 27, 70 C; schematic): tt 324 ppm/C at code 16 against the whole circuit's 310 at TC 15 (14 ppm/C apart), ss_cold rails at 31 (551), ff_hot rails at 0 (2771); with ring attempt 2: tt 222 at code 18 (continuous code 160), ss_cold 272 (continuous 158), ff_hot 319 at code 2 (docs/failures.md) | open: the calculation holds on the redesign; it predicts no code under 150 ppm/C with ring attempt 2, from VRING's fall |
 | R-2 non-MIM charge | ring bench at every corner, 0, 27, 35, 70 C, both ranges | non-MIM share 12.8-16.4% at tt, 11.3-12.4% at ss_cold, 15-33% at ff_hot (was 44% at tt); Ceq 592 fF at tt, 27 C (`signoff sim ... ring --corner X`, ring commit b43163e); ring attempt 2 (high-VT pull-ups, dead-band buffer): 11.9-12.6% at tt, 10.6-11.0% at ss_cold, 13.4-15.7% at ff_hot; Ceq bow at 35 C -0.12%, -0.01%, -0.69% (ring bench, schematic) | nearly met: 15.7% and a 0.69% bow at ff, 70 C |
 | R-3 logarithmic TC steps | offset bench prints every step, the span and the largest step over codes 3-28 | two-sided binary array on a base of 6 units (drift attempt 3): codes 0-31 reach 103-240 mV, steps 3.42-5.45 mV over codes 3-28 at tt; 98-229 mV and 3.11-5.80 mV at ss_cold; 115-264 mV and 3.24-5.61 mV at ff_hot (`signoff sim ... offset --corner X --samples 0`, schematic, commit 4affaee). The base of 15 gave 63 mV of span in steps of at most 3.0 mV, which no corner but tt could use | open: the steps exceed 3 mV; the wider reach was chosen so that every corner lands on a code |
-| R-4 range ratio at fast corners | range_ratio row; `mirror_ratio` row (50 samples); ring bench's low minus high Ceq | mirror ratio moves 0.067% between ranges at 3 sigma (limit 0.3%, clean-clone run); ring Ceq low minus high +0.48% at tt, 27 C, +1.58% at tt, 70 C, +1.67% at ff_hot, 27 C; range_ratio 3.920 at tt, 3.911 at ss_cold, no value at ff_hot (clean-clone run); ring attempt 2: Ceq range difference at most 0.57% at tt, 0.30% at ss_cold, 1.47% at ff_hot (ring bench); osc bench at tt with it 3.927 (schematic); whole circuit at every corner: see the README's table; clean-clone run of commit cf9bc22: 3.927 (tt), 3.913 (ss_cold), 3.966 (ff_hot) | open: met at tt and ff_hot, missed at ss_cold by 0.007 |
+| R-4 range ratio at fast corners | range_ratio row; `mirror_ratio` row (50 samples); ring bench's low minus high Ceq | mirror ratio moves 0.067% between ranges at 3 sigma (limit 0.3%, clean-clone run); ring Ceq low minus high +0.48% at tt, 27 C, +1.58% at tt, 70 C, +1.67% at ff_hot, 27 C; range_ratio 3.920 at tt, 3.911 at ss_cold, no value at ff_hot (clean-clone run); ring attempt 2: Ceq range difference at most 0.57% at tt, 0.30% at ss_cold, 1.47% at ff_hot (ring bench); osc bench at tt with it 3.927 (schematic); whole circuit at every corner: see the README's table; clean-clone run of commit cf9bc22: 3.927 (tt), 3.913 (ss_cold), 3.966 (ff_hot); range ratio attempt 3 (the string's tap at R/4.06, the zero resistor halved in the high range), osc bench with a 10 us ramp on the merged extraction: 3.972 (tt), 3.959 and 3.978 (ss_cold at 0 and 27 C), 4.007 and 3.962 (ff_hot at 70 and 27 C) (`signoff sim ... osc --corner X --at tramp=10u`, commit 1298fa0); CI figures in the README's table | met at every corner in the bench runs of commit 1298fa0 |
 | R-5 zero-current state after start | osc bench at the R-5 crossing (ss, 0 C, 1.62 V, res and cap low; scratch corner); restart row | the precharge's switch now latches off before its capacitor is grounded: the crossing runs at 44.58 kHz from 2.0 ms through RANGE up and back (scratch `signoff sim ... osc --corner r5`); VRING's peak 0.755 V against 0.646 V final | answered for the precharge's fault; the overshoot is not reduced, and the osc bench's post-processing can't time this start inside its window |
 | R-6 array leakage at ff, 70 C | `benches/core_leak.sp` (design run) | 52.6 pA on DL: 1.14 mV of Vos at ff_hot with the base of 6 units (1.39 mV with 15; target 0.5 mV), the same within 0.03 mV at gmin 1e-15 S (`signoff sim ... core_leak --corner ff_hot --schematic`, commit 4affaee) | open (pending `core-leakage`) |
 | R-7 typed-in operating point | offset bench | the bench now runs the loop with the real string, core, filters and start-up (a diode NMOS stands in for the ring) and clamps the core at that point; code margin 12.5 at tt without mismatch | built; trim_coverage as in CI's table |
