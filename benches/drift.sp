@@ -17,12 +17,13 @@ DRATO drift point: the whole circuit in the low range at one TC and FT code and 
 xrange vdd 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 xbench vdd vddl range clk drato_bench tc=@TC@ ft=@FT@
 
+* the run goes up to the point's limit; tools/drift.py drives ngspice interactively: it halts the run every
+* 0.05 ms (stop when time gt ..., resume), writes v(clk) (wrdata clk.txt), and once two 10-period windows
+* agree within 100 ppm writes the end state (wrnodev nodes.ic) and quits
 .save v(clk)
+* a step limit of 0.2 us: at 0.4 us F moves by -88 ppm and the run takes as long (tt, 27 C)
 .tran 0.2u @STOP@ 0 0.2u @UIC@
 .control
 set num_threads=1
-run
-wrdata clk.txt v(clk)
-wrnodev nodes.ic
 .endc
 .end

@@ -1,5 +1,6 @@
 """Drift bench: the string's R(FT), the FT step, and the whole trim order on a stand-in oscillator."""
 import os
+import re
 import stat
 import sys
 from pathlib import Path
@@ -59,7 +60,7 @@ def fake_run(tmp_path, monkeypatch, **law):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
     for key, value in law.items():
         monkeypatch.setenv(f"FAKE_{key.upper()}", str(value))
-    return drift.main(["--law", "linear", "--probes", "8", "23", "--workers", "2"])
+    return drift.main(["--law", "linear", "--probes", "8", "23", "--workers", "5"])
 
 
 def figures(text):
@@ -85,6 +86,41 @@ def test_trim_order_on_a_known_oscillator(tmp_path, monkeypatch, capsys, best, s
     law = [(t, 1 + 1e-6 * (slope * (round(best) - best) * (t - 35) - 0.05 * (t - 35) ** 2)) for t in temps]
     assert found["drift_ppm_c"] == pytest.approx(box_drift_ppm(law), abs=3.0)
     assert all(0.2 < found[f"settle_{t:g}c_ms".replace(".5c", "p5c")] < 1.6 for t in temps)
+    # every point prints its settling; a run stops within a look of its second settled window's end
+    lines = [line for line in out.splitlines() if line.startswith("point ")]
+    assert len(lines) == found["runs"] and all("settled after" in line for line in lines)
+    for line in lines:
+        settled, ran = (float(x) for x in re.search(r"settled after ([\d.]+) ms, ran ([\d.]+) ms", line).groups())
+        assert 0.6 < ran - settled < 0.7 + drift.LOOK_MS + 0.01
+        assert ran < 1.6 or "resumed" not in line
+    assert found["simulated_ms"] < 1.6 * found["runs"]
+
+
+def test_look_times():
+    print("checking the simulated times at which a point's clock is judged")
+    looks = drift.look_times(0.1, 3.6)
+    assert looks[0] == pytest.approx(0.7) and looks[1] == pytest.approx(0.75)
+    assert looks[-2] == pytest.approx(3.55) and looks[-1] == 3.6 and len(looks) == 59
+    assert drift.look_times(1.4, 4.6)[0] == pytest.approx(2.0)
+    assert drift.look_times(3.5, 3.6) == [3.6]
+
+
+def test_a_point_resumes_from_the_nearest_temperature_then_code(tmp_path):
+    print("checking which saved state a point starts from")
+    bench = drift.Bench(tmp_path, {}, 1)
+    for tc, ft, temp in [(16, 25, 27.0), (8, 29, 0.0), (23, 29, 0.0), (8, 29, 70.0), (23, 29, 70.0),
+                         (18, 29, 27.0), (18, 29, 0.0), (18, 29, 70.0)]:
+        bench.points[(tc, ft, temp)] = drift.Point(tc, ft, temp, 32e3, 0.3, 1.0, tmp_path / f"{tc}_{ft}_{temp:g}")
+    assert bench.nearest_state(17, 29, 0.0).name == "18_29_0"
+    assert bench.nearest_state(20, 29, 0.0).name == "18_29_0"
+    assert bench.nearest_state(22, 29, 0.0).name == "23_29_0"
+    assert bench.nearest_state(18, 27, 27.0).name == "18_29_27"
+    assert bench.nearest_state(18, 27, 17.5).name == "18_29_27"
+    assert bench.nearest_state(18, 27, 52.5).name == "18_29_70"
+    # the TC code weighs before the FT code: FT 26 at TC 18 starts from TC 18, FT 29, not TC 16, FT 25
+    assert bench.nearest_state(18, 26, 27.0).name == "18_29_27"
+    assert bench.nearest_state(17, 25, 27.0).name == "16_25_27"
+    assert drift.Bench(tmp_path, {}, 1).nearest_state(18, 27, 27.0) is None
 
 
 def test_a_railed_code_fails(tmp_path, monkeypatch, capsys):
@@ -94,7 +130,14 @@ def test_a_railed_code_fails(tmp_path, monkeypatch, capsys):
 
 def test_a_point_that_never_settles_fails(tmp_path, monkeypatch, capsys):
     assert fake_run(tmp_path, monkeypatch, best=12.0, slope=40.0, curv=0.0, mode="wander", settle_ppm=0) == 1
-    assert "not settled" in capsys.readouterr().err
+    assert "not settled within 100 ppm after 4.6 ms" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("mode, why", [("crash", "ngspice: exit 1"), ("short", "Timestep too small"),
+                                       ("halfway", "the run stopped at 1 ms, short of 2 ms")])
+def test_a_run_that_dies_or_stops_short_fails(tmp_path, monkeypatch, capsys, mode, why):
+    assert fake_run(tmp_path, monkeypatch, best=12.0, slope=40.0, curv=0.0, mode=mode) == 1
+    assert why in capsys.readouterr().err
 
 
 def test_refuses_to_run_outside_signoff(monkeypatch):

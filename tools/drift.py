@@ -4,12 +4,15 @@
 Run by signoff as a command bench, once for each corner. Each point is one whole-circuit ngspice run of
 benches/drift.sp in the low range, with the resistor's body coefficient restored (build/kit). The first
 run starts from a supply ramp; every later one resumes from the node voltages that an earlier point
-left at the nearest temperature, so only the settling to its code or temperature is simulated. A point
-counts once two consecutive 10-period windows agree within 100 ppm; a run that has not settled goes on
-from its own end state, at most twice. The points of a stage run in parallel, one thread each.
+left nearest in temperature, then in TC and FT code, so only the settling to its code or temperature is
+simulated. A point counts once two consecutive 10-period windows agree within 100 ppm: ngspice runs
+interactively, halting every LOOK_MS of simulated time, and the bench judges the clock so far and stops
+the run at the first look where it has settled, or fails the point at RAMP_LIMIT_MS (RESUME_LIMIT_MS).
+The points of a stage run in parallel, one thread each.
 
 Trim order, at the trim temperature 27 C:
-  1. F at the default codes from the ramp; FT from F and the string's R(FT) (F is taken as 1/R).
+  1. F at the default codes from the ramp; FT from F and the string's R(FT) (F is taken as 1/R). A ramp at
+     70 C runs beside it, whose end state the 70 C probes resume from.
   2. D = F(0 C) - F(70 C) at two probe TC codes; the code where D crosses zero (search.crossing_code).
   3. The chosen code at 0, 27 and 70 C; a neighbour whose D is nearer zero by the probes' slope is
      run too, and the code with the smaller |D| is kept.
@@ -23,6 +26,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -42,9 +46,13 @@ TARGET_HZ = 32e3
 TRIM_TEMP = 27.0
 COLD, HOT = 0.0, 70.0
 DRIFT_TEMPS = (0.0, 17.5, 35.0, 52.5, 70.0)
-RAMP_MS, RESUME_MS, MORE_MS = 2.6, 1.6, 1.0
+# simulated time within which a point must settle, from a supply ramp and after a resume
+RAMP_LIMIT_MS, RESUME_LIMIT_MS = 4.6, 3.6
+# start-up and code or temperature steps that the settled windows must not begin in
 RAMP_SKIP_MS, RESUME_SKIP_MS = 1.4, 0.1
-EXTRA_RUNS = 2
+# the clock is judged every LOOK_MS of simulated time (1.6 periods), from the skip and 20 periods on
+LOOK_MS, FIRST_LOOK_MS = 0.05, 0.6
+POLL_S = 0.05   # how often the bench looks for ngspice's marker file
 
 RAMP = "vdd vdd 0 pwl(0 0 10u {vdd})\nvload vddl 0 pwl(0 0 10u {vdd})"
 RESUME = 'vdd vdd 0 {{vdd}}\nvload vddl 0 {{vdd}}\n.include "{state}"'
@@ -92,6 +100,7 @@ class Point:
     temp: float
     f_hz: float
     settle_ms: float
+    ran_ms: float
     state: Path
 
 
@@ -109,42 +118,100 @@ def deck_text(tc, ft, temp, stop_ms, env, state=None):
     return text
 
 
-def run_once(run, tc, ft, temp, stop_ms, env, state):
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "deck.sp").write_text(deck_text(tc, ft, temp, stop_ms, env, state))
-    for old in ("clk.txt", "nodes.ic"):
-        (run / old).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (run / "run.log").write_text(text)
-    if done.returncode != 0 or (bad := ERROR.search(text)):
-        why = f"exit {done.returncode}" if done.returncode else bad.group(0).strip()
-        raise RunError(f"ngspice: {why} at TC {tc}, FT {ft}, {temp:g} C; see {run}/run.log")
-    try:
-        t, (clk,) = read_wrdata(run / "clk.txt", 1)
-        rises = rising_crossings(t, clk, 0.9)
-    except WaveError as error:
-        raise RunError(f"{error} at TC {tc}, FT {ft}, {temp:g} C") from None
-    if not (run / "nodes.ic").exists():
-        raise RunError(f"no end state written at TC {tc}, FT {ft}, {temp:g} C")
-    return rises
+def look_times(skip_ms, limit_ms):
+    """Simulated times (ms) at which the clock is judged: from the skip and 20 periods on, every LOOK_MS,
+    and the limit last."""
+    looks, k = [], 0
+    while (t := round(skip_ms + FIRST_LOOK_MS + k * LOOK_MS, 6)) < limit_ms:
+        looks.append(t)
+        k += 1
+    return looks + [limit_ms]
+
+
+class Ngspice:
+    """One interactive ngspice on a deck, halted at simulated times the bench asks for. Commands go in on
+    stdin; each batch ends by writing its number to look.txt, which the bench waits for."""
+
+    def __init__(self, run, where):
+        self.run, self.where, self.batch, self.idle = run, where, 0, False
+        self.log = open(run / "run.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-i", "deck.sp"], cwd=run, stdin=subprocess.PIPE,
+                                     stdout=self.log, stderr=subprocess.STDOUT, text=True)
+        self.send("set noaskquit", "set nomoremode")
+
+    def send(self, *commands):
+        self.batch, self.idle = self.batch + 1, False
+        (self.run / "look.txt").unlink(missing_ok=True)
+        try:
+            self.proc.stdin.write("\n".join([*commands, f"echo {self.batch} > look.txt"]) + "\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            pass
+        marker = self.run / "look.txt"
+        while not (marker.exists() and marker.read_text().strip() == str(self.batch)):
+            if self.proc.poll() is not None:
+                self.fail(f"exit {self.proc.returncode}")
+            time.sleep(POLL_S)
+        self.idle = True
+        self.check()
+
+    def check(self):
+        self.log.flush()
+        if bad := ERROR.search((self.run / "run.log").read_text()):
+            self.fail(bad.group(0).strip())
+
+    def fail(self, why):
+        self.close()
+        raise RunError(f"ngspice: {why} at {self.where}; see {self.run}/run.log")
+
+    def close(self):
+        """Quit an ngspice that waits for a command; stop one that is still running (the bench is failing)."""
+        if self.proc.poll() is None:
+            try:
+                if not self.idle:
+                    raise BrokenPipeError
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except BrokenPipeError:
+                self.proc.kill()
+            self.proc.wait()
+        self.log.close()
 
 
 def simulate(folder, tc, ft, temp, env, state=None):
-    """A settled point, resumed from state (a nodes.ic) or from a supply ramp."""
+    """A settled point, resumed from state (a nodes.ic) or from a supply ramp: the run halts at every
+    look, the clock so far is judged, and the run ends at the first look where it has settled."""
     name = f"tc{tc:02d}_ft{ft:02d}_t{temp:g}"
-    elapsed = 0.0
-    stop, skip = (RESUME_MS, RESUME_SKIP_MS) if state else (RAMP_MS, RAMP_SKIP_MS)
-    for extra in range(EXTRA_RUNS + 1):
-        run = folder / (name if extra == 0 else f"{name}_more{extra}")
-        rises = run_once(run, tc, ft, temp, stop, env, state)
-        try:
-            f_hz, t_settled = settled_frequency(rises, after=skip * 1e-3)
-            return Point(tc, ft, temp, f_hz, elapsed + t_settled * 1e3, run / "nodes.ic")
-        except WaveError:
-            elapsed += stop
-            state, stop, skip = run / "nodes.ic", MORE_MS, 0.0
-    raise RunError(f"not settled within 100 ppm after {elapsed:g} ms at TC {tc}, FT {ft}, {temp:g} C")
+    where = f"TC {tc}, FT {ft}, {temp:g} C"
+    limit, skip = (RESUME_LIMIT_MS, RESUME_SKIP_MS) if state else (RAMP_LIMIT_MS, RAMP_SKIP_MS)
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "deck.sp").write_text(deck_text(tc, ft, temp, limit, env, state))
+    for old in ("clk.txt", "nodes.ic", "look.txt"):
+        (run / old).unlink(missing_ok=True)
+    spice = Ngspice(run, where)
+    try:
+        for i, look in enumerate(look_times(skip, limit)):
+            halt = [f"stop when time gt {look * 1e-3:.9e}"] if look < limit else []
+            spice.send("delete all", *halt, "resume" if i else "run", "wrdata clk.txt v(clk)")
+            try:
+                t, (clk,) = read_wrdata(run / "clk.txt", 1)
+            except WaveError as error:
+                spice.fail(str(error))
+            if t[-1] < look * 1e-3 * (1 - 1e-6):
+                spice.fail(f"the run stopped at {t[-1] * 1e3:.4g} ms, short of {look:g} ms")
+            rises = rising_crossings(t, clk, 0.9)
+            try:
+                f_hz, t_settled = settled_frequency(rises, after=skip * 1e-3)
+            except WaveError:
+                continue
+            spice.send("wrnodev nodes.ic")
+            if not (run / "nodes.ic").exists():
+                spice.fail("no end state written")
+            return Point(tc, ft, temp, f_hz, t_settled * 1e3, t[-1] * 1e3, run / "nodes.ic")
+    finally:
+        spice.close()
+    raise RunError(f"not settled within 100 ppm after {limit:g} ms at {where}")
 
 
 # The bench
@@ -154,20 +221,25 @@ class Bench:
         self.folder, self.env, self.workers = folder, env, workers
         self.points = {}
 
-    def nearest_state(self, temp):
+    def nearest_state(self, tc, ft, temp):
+        """The end state of the point nearest in temperature, then in TC code, then in FT code (the earliest
+        of a tie): at tt a temperature step of 27 K settles in 0.3-0.4 ms and one of 43 K in 0.7-0.9 ms, a
+        TC step of a code in 0.26-0.30 ms, an FT step of one or two codes in 0.15-0.21 ms."""
         done = list(self.points.values())
-        return min(done, key=lambda p: abs(p.temp - temp)).state if done else None
+        near = lambda p: (abs(p.temp - temp), abs(p.tc - tc), abs(p.ft - ft))  # noqa: E731
+        return min(done, key=near).state if done else None
 
     def stage(self, wanted):
         """Run the (tc, ft, temp) points not run yet, in parallel; return every point asked for."""
         todo = [key for key in dict.fromkeys(wanted) if key not in self.points]
-        starts = {key: self.nearest_state(key[2]) for key in todo}
+        starts = {key: self.nearest_state(*key) for key in todo}
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             futures = {key: pool.submit(simulate, self.folder, *key, self.env, starts[key]) for key in todo}
             for key, future in futures.items():
                 self.points[key] = point = future.result()
                 print(f"point TC {point.tc} FT {point.ft} at {point.temp:g} C: {point.f_hz:.3f} Hz, "
-                      f"settled after {point.settle_ms:.2f} ms" + " (resumed)" * bool(starts[key]), flush=True)
+                      f"settled after {point.settle_ms:.2f} ms, ran {point.ran_ms:.2f} ms"
+                      + (f" (resumed from {starts[key].parent.name})" if starts[key] else ""), flush=True)
         return [self.points[key] for key in wanted]
 
     def d(self, tc, ft):
@@ -189,7 +261,7 @@ def main(argv=None):
     parser.add_argument("--law", default="log",
                         help="D against the code: log (linear in ln(1 + code)), linear, or balanced:BASE "
                              "(a two-sided array of BASE units a side and 31 switched)")
-    parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--workers", type=int, default=5, help="ngspice runs at once (a stage has at most five points)")
     args = parser.parse_args(argv)
     env = dict(os.environ)
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(name)]
@@ -211,8 +283,9 @@ def main(argv=None):
         return 1
     bench = Bench(Path(env["SIGNOFF_DIR"]), env, args.workers)
     try:
-        # first FT from the default codes
-        (first,) = bench.stage([(args.tc, args.ft, TRIM_TEMP)])
+        # first FT from the default codes; a second ramp at 70 C runs beside the first only to give the hot
+        # probes a state at their temperature (from 27 C they take 0.7-0.9 ms to settle)
+        first, _ = bench.stage([(args.tc, args.ft, TRIM_TEMP), (args.tc, args.ft, HOT)])
         ft = ft_for(first.f_hz, args.ft, text)
         print(f"FT from {first.f_hz:.1f} Hz at FT {args.ft}: {ft}", flush=True)
 
@@ -251,6 +324,7 @@ def main(argv=None):
     print(f"tc_code = {code}")
     print(f"ft_code = {ft_final}")
     print(f"runs = {len(bench.points)}")
+    print(f"simulated_ms = {sum(p.ran_ms for p in bench.points.values()):.2f}")
     print(f"drift_ppm_c = {drift:.3f}")
     return 0
 

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Stand-in for `ngspice -b deck.sp` in the drift bench's tests: an oscillator with a known law.
+"""Stand-in for `ngspice -i deck.sp` in the drift bench's tests: an oscillator with a known law, driven as
+the bench drives ngspice, by commands on stdin (stop when time gt T, run, resume, delete all, wrdata,
+wrnodev, echo ... > FILE, quit).
 
 F = 32 kHz * 1.05 * R(25) / R(FT) * (1 + SLOPE (TC - BEST) (T - 35) 1e-6 + CURV (T - 35)^2 1e-6),
 with R(FT) of the string's netlist, and a settling error of SETTLE_PPM that decays with a 0.15 ms time
-constant from the start of every run. Writes clk.txt (wrdata pairs) and nodes.ic; MODE=wander makes
-F rise by 30 ppm a period, so that no two 10-period windows agree within 100 ppm.
+constant from the start of every run. MODE=wander makes F rise by 30 ppm a period, so that no two
+10-period windows agree within 100 ppm; MODE=crash exits at the first run; MODE=short stops the run at
+half its first halt with ngspice's time-step error, MODE=halfway there without a word.
 """
 import math
 import os
@@ -19,22 +22,49 @@ deck = Path(sys.argv[-1]).read_text()
 tc = int(re.search(r"drato_bench tc=(\d+)", deck)[1])
 ft = int(re.search(r"ft=(\d+)", deck)[1])
 temp = float(re.search(r"^\.temp (\S+)", deck, re.M)[1])
-stop = float(re.search(r"^\.tran \S+ (\S+)m", deck, re.M)[1]) * 1e-3
+limit = float(re.search(r"^\.tran \S+ (\S+)m", deck, re.M)[1]) * 1e-3
 best, slope, curv = (float(os.environ[k]) for k in ("FAKE_BEST", "FAKE_SLOPE", "FAKE_CURV"))
 settle = float(os.environ.get("FAKE_SETTLE_PPM", "2000"))
+mode = os.environ.get("FAKE_MODE", "")
 text = STRING.read_text()
 f_final = 32e3 * 1.05 * string_resistance(25, text) / string_resistance(ft, text)
 f_final *= 1 + 1e-6 * (slope * (tc - best) * (temp - 35) + curv * (temp - 35) ** 2)
 
 rows, t, k = [], 0.0, 0
-while t < stop:
+while t < limit:
     f = f_final * (1 + settle * 1e-6 * math.exp(-t / 0.15e-3))
-    if os.environ.get("FAKE_MODE") == "wander":
+    if mode == "wander":
         f *= 1 + 30e-6 * k
     period = 1 / f
     for frac, value in ((0.0, 0.0), (0.499, 0.0), (0.5, 1.8), (0.999, 1.8)):
-        rows.append(f"{t + frac * period:.12e} {value:g}")
+        rows.append((t + frac * period, value))
     t, k = t + period, k + 1
-Path("clk.txt").write_text("\n".join(rows) + "\n")
-Path("nodes.ic").write_text(".ic v(xbench.xdut.vring)=0.5\n")
-print("fake ngspice: done")
+
+halt, now = None, 0.0
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    if words[:4] == ["stop", "when", "time", "gt"]:
+        halt = float(words[4])
+    elif words == ["delete", "all"]:
+        halt = None
+    elif words[0] in ("run", "resume"):
+        if mode == "crash":
+            sys.exit(1)
+        end = min(halt if halt is not None else limit, limit)
+        if mode in ("short", "halfway"):
+            if mode == "short":
+                print("doAnalyses: TRAN:  Timestep too small; time = 1e-4, timestep = 1e-20: trouble with node")
+            end = end / 2
+        now = max(now, end)
+    elif words[0] == "wrdata":
+        kept = [(t, v) for t, v in rows if t < now] + [(now, [v for t, v in rows if t < now][-1])]
+        Path(words[1]).write_text("".join(f"{t:.12e} {v:g}\n" for t, v in kept))
+    elif words[0] == "wrnodev":
+        Path(words[1]).write_text(".ic v(xbench.xdut.vring)=0.5\n")
+    elif words[0] == "echo" and ">" in words:
+        Path(words[-1]).write_text(" ".join(words[1:words.index(">")]) + "\n")
+    elif words[0] == "quit":
+        break
+    print(f"fake ngspice: {line.strip()}", flush=True)

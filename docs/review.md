@@ -30,10 +30,10 @@ a line says otherwise, and name the command that made them.
 | R-5 zero-current state after start | osc bench at the R-5 crossing (ss, 0 C, 1.62 V, res and cap low; scratch corner); restart row | the precharge's switch now latches off before its capacitor is grounded: the crossing runs at 44.58 kHz from 2.0 ms through RANGE up and back (scratch `signoff sim ... osc --corner r5`); VRING's peak 0.755 V against 0.646 V final | answered for the precharge's fault; the overshoot is not reduced, and the osc bench's post-processing can't time this start inside its window |
 | R-6 array leakage at ff, 70 C | `benches/core_leak.sp` (design run) | 52.6 pA on DL: 1.14 mV of Vos at ff_hot with the base of 6 units (1.39 mV with 15; target 0.5 mV), the same within 0.03 mV at gmin 1e-15 S (`signoff sim ... core_leak --corner ff_hot --schematic`, commit 4affaee) | open (pending `core-leakage`) |
 | R-7 typed-in operating point | offset bench | the bench now runs the loop with the real string, core, filters and start-up (a diode NMOS stands in for the ring) and clamps the core at that point; code margin 12.5 at tt without mismatch | built; trim_coverage as in CI's table |
-| R-8 CI time | CI log prints each configuration's time; drift points of a stage in parallel | the clean-clone `signoff run` of commit 3870277 took 3986 s for its rows on 8 cores; the offset bench's 50 samples now solve a loop each; the clean-clone `.ci/run` of commit cf9bc22: 4610 s in all, 4327 s of it for signoff/drato.toml and 270 s for signoff/drato_core.toml | open: over the 60-minute target (pending `ci-time`) |
-| R-9 unsettled drift points | drift bench: a point counts when two consecutive 10-period windows agree within 100 ppm, or the run goes on (twice at most); the log prints each point's settling | first cut at tt: the old bench's 35 C point read 32089.6 Hz, the settled one 32159.6 Hz (final windows 32166-32168 Hz); box 201.7 against 234.9 ppm/C | built |
+| R-8 CI time | CI log prints each configuration's time; drift points of a stage in parallel (five at once), each stopped at the first look where it has settled | the clean-clone `signoff run` of commit 3870277 took 3986 s for its rows on 8 cores; the offset bench's 50 samples now solve a loop each; the clean-clone `.ci/run` of commit cf9bc22: 4610 s in all, 4327 s of it for signoff/drato.toml and 270 s for signoff/drato_core.toml; drift bench at tt (`signoff sim` of a scratch copy with `--workers 2`, merged extraction): 19 runs of 31.4 simulated ms, 1825 s wall and 2895 s CPU with runs of a fixed length; 20 runs of 21.3 ms, 1345 s and 2259 s when each run stops once settled and resumes from the state nearest in temperature, then code, with a ramp at 70 C for the hot probes. The stages' longest runs add up to 10.6 ms before and 7.35 ms after, about 1100 and 790 s with five workers from the same runs' times (6.45 ms at ss_cold). Tried on one settled point (tt, 27 C, 1 ms): a step limit of 0.4 or 1 us instead of 0.2 us saves nothing and moves F by -88 and -242 ppm; reltol 5e-4 or 1e-3 runs 1.8 to 2.1 times faster, but its 10-period windows scatter by 100 ppm instead of 5; vntol 1e-6, trtol 14 and the KLU solver change the time by 8% or less; the deck keeps its step and the configuration's options | open: over the 60-minute target (pending `ci-time`) |
+| R-9 unsettled drift points | drift bench: a point counts when two consecutive 10-period windows agree within 100 ppm; ngspice halts every 0.05 ms of simulated time and the run stops at the first look where the rule holds, failing at 3.6 ms (4.6 ms from the ramp); the log prints each point's settling and run length | first cut at tt: the old bench's 35 C point read 32089.6 Hz, the settled one 32159.6 Hz (final windows 32166-32168 Hz); box 201.7 against 234.9 ppm/C | built |
 | P-1 drift targets | ring bench, `tools/eq7.py` | beta 2.19e-3 (tt), 1.77e-3 (ss_cold), 2.57e-3 (ff_hot); Ceq rise 0-70 C +4.1% at tt with Ceq(35) 1.07% below the mean of the ends; ring attempt 2: beta 3.28e-3 (tt), 2.71e-3 (ss_cold), 3.71e-3 (ff_hot), worse; Ceq rise 0-70 C 0.84% at tt, bow at 35 C -0.12% | open: the bow is met at tt and ss_cold; beta is missed further |
 | P-2 TC span and steps | offset bench | see R-3 | open: reach met at every corner, steps up to 5.8 mV |
 | P-3 RANGE-edge charge | ring bench: VRING step on a RANGE edge with VRING fed from a current | 27-30 mV at tt, 29-33 mV at ss_cold, 25-27 mV at ff_hot (target 30 mV); ring attempt 2: at most 21.1, 21.6, 19.3 mV at tt, ss_cold, ff_hot | met |
 | P-4 restart | restart row (PG held at VDD for 0.3 ms, then released) | 0.72, 0.58 and 1.02 ms at tt, ss_cold and ff_hot (`signoff sim ... restart --corner X`, start commit 7ef0112); the start cell draws 0.22 nA in the low range, 0.72 nA in the high range ; after the start cell's copy moved to the mirror's 2/8 unit (commit 848925c): 0.35 ms at ss_cold and 1.11 ms at ff_hot (`signoff sim ... restart --corner X`; tt not rerun) | met for a dropout in which O1 keeps its charge; a restart from a discharged O1 without a ramp rests on a leakage pull-up and takes seconds (pending `restart-discharged`) |
-| P-5 trim order cost | drift bench: FT from one measured F and the string's R(FT), the code and its neighbours in parallel | 16 runs a corner in five stages (first cut at tt) | built |
+| P-5 trim order cost | drift bench: FT from one measured F and the string's R(FT), the code and its neighbours in parallel | 16 runs a corner in five stages (first cut at tt); drift attempt 3 on the merged extraction: 20 runs in six stages at tt, 16 in five at ss_cold (the code at the rail needs no neighbour), a run 0.75 to 1.25 ms after a resume (`signoff sim signoff/drato.toml drift --corner tt` and `--corner ss_cold` on a scratch copy with `--workers 2`, merged extraction) | built |
