@@ -50,8 +50,9 @@ schematic netlists), except the TC step and span, which come from `signoff sim s
 | line sensitivity, low range, 1.62 to 1.98 V | 1015 ppm/V (4889 ppm/V at ss_cold, near the 5000 ppm/V limit) |
 | period overshoot after a one-LSB FT step | 0.2% low range, 1.9% high range (at most 4.8% over the corners) |
 | restart after the branch current is forced to zero for 0.3 ms | 0.30 ms (0.15 to 0.56 ms over the three corners) |
-| FT step | 1.5% of R at FT = 0 (R at FT 0 is 27.9 MOhm) |
-| TC step over codes 3 to 28 | 2.36 to 2.91 mV of Vos, 63 mV of span |
+| FT step | 1.75% of R at FT = 0 (R at FT 0 is 27.0 MOhm, R(63)/R(0) = 2.10; string netlist, `tests/test_drift.py`) |
+| TC step over codes 3 to 28 | 3.42 to 5.45 mV of Vos; codes 0 to 31 span 103 to 240 mV (offset bench, commit 4affaee) |
+| high range tap | R/4.06 at every FT code (tap bench: 4.056 to 4.060 at tt), which centres the range ratio on 4 |
 
 The corner figures and the rows that are not met yet are in the README's table of results and in
 `signoff/pending`. The drift after trim is not yet within the specification's 150 ppm/C

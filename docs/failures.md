@@ -632,3 +632,9 @@ FT 63 gives about 56.8 MOhm and FT 2 about 28.0 MOhm: both corners are expected 
 trim within 0.9% of the target (the calibration row allows 1%). The default FT 25 now gives 38.8 MOhm
 (1% more than before), which brings the untrimmed tt frequency nearer 32 kHz. The figures of the trimmed
 corners come from the drift bench (README's table).
+Result, clean-clone `.ci/run` of commit 83651fd (drift bench, merged extraction): ss_cold trims at FT 2
+(31977 Hz at 27 C; FT 1 gives 32549 Hz), ff_hot at FT 62 (31941 Hz), tt at FT 27 (31931 Hz). At ff_hot the
+TC code was chosen at the first FT (51, F 35.3 kHz at TC 4) and the final FT moved R by 10%, after which
+F(0) - F(70) is +205 Hz where it was -18.6 Hz at FT 51: the drift there is 312.2 ppm/C, against 282.3 with
+FT railed and F 3.7% high. The trim order (FT, TC, FT) chooses TC at an FT that is far from the final one
+wherever the default codes are far from 32 kHz; a second TC pass at the final FT was not tried.
