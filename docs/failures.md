@@ -316,6 +316,23 @@ bench's loop at that crossing settled with twelve compensation units and moved 4
 with six; the averaged loop with the measured ring shows no overshoot with either, so the slow settling is
 of the bench's diode stand-in and was not pursued further. Open: rerun with ring attempt 2.
 
+Rerun on commit 09a7a7a (the compensation's zero resistor halved by RANGE in the high range, O1's lane
+shielded in the core's layout, the string's tap at R/4.06): the osc bench through `signoff sim` from
+scratch `[[corner]]`s, outside CI, the drawn core's merged extraction with the other blocks' schematics.
+Both ff, 70 C, 1.62 V crossings now run through RANGE up and back; which of the three changes cleared the
+stop was not isolated. The offset bench was not rerun.
+
+| crossing | low / high range, ratio, start-up (tramp 100 us) | same at 27 C | start-up, tramp 10 us / 1 ms |
+|---|---|---|---|
+| ff, 70 C, 1.62 V, R and C high | 19.69 / 79.42 kHz, 4.033, 1.48 ms | 24.02 / 95.46 kHz, 3.974, 1.03 ms | 1.36 / 2.36 ms |
+| ff, 70 C, 1.62 V, R and C low | 35.65 / 142.75 kHz, 4.004, 1.15 ms | 42.34 / 167.66 kHz, 3.960, 0.53 ms | 1.05 / 1.82 ms |
+| ss, 0 C, 1.62 V, R and C low | 47.79 / 188.48 kHz, 3.944, 0.49 ms | 46.19 / 183.05 kHz, 3.963, 0.60 ms | not run |
+| sf, 27 C, 1.8 V | 34.45 / 137.39 kHz, 3.988, 0.55 ms | (the same run) | not run |
+| fs, 27 C, 1.8 V | 32.59 / 129.14 kHz, 3.963, 1.20 ms | (the same run) | not run |
+
+At ss, 27 C, 1.62 V with low R and C the low range runs at 46.19 kHz, above the 45 kHz that the
+function_corners row allows at the specification's corners; that crossing is none of them.
+
 ## Ring attempt 2: leakage and buffer charge removed, VRING's slope worse
 Cause of attempt 1's bowed and corner-dependent charge per cycle, found with split VRING feeds on a
 scratch copy of the ring bench's circuit (schematic, low range, VRING held at the 32 kHz value, six
