@@ -36,8 +36,10 @@ dc vpg $&lo $&hi 2m
 let i1 = i(vres)
 let i2 = i(vring)
 let ratio = i2/i1
-* gm/Id of M1: the slope of ln(I1) over VSG
-let gmid = -deriv(ln(i1))
+* gm/Id of M1: the slope of ln(I1) over VSG. At the sweep's low end the leakage into VRES can exceed M1's
+* pA and turn I1's sign (mismatch sample 42 at tt): the log takes |I1|, which leaves the slope at 10 and
+* 40 nA, where it is read, unchanged (with a constant added to I1 inside the log, ngspice read 0 for it)
+let gmid = -deriv(ln(abs(i1)))
 meas dc ratio_low find ratio when i1=$ilow
 meas dc ratio_high find ratio when i1=$ihigh
 meas dc gmid_low find gmid when i1=$ilow

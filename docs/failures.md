@@ -655,3 +655,11 @@ TC code was chosen at the first FT (51, F 35.3 kHz at TC 4) and the final FT mov
 F(0) - F(70) is +205 Hz where it was -18.6 Hz at FT 51: the drift there is 312.2 ppm/C, against 282.3 with
 FT railed and F 3.7% high. The trim order (FT, TC, FT) chooses TC at an FT that is far from the final one
 wherever the default codes are far from 32 kHz; a second TC pass at the final FT was not tried.
+
+## Mirror bench: one mismatch sample's gm/Id failed the whole sample
+In the clean-clone `.ci/run` of commit 83651fd, tt mismatch sample 42 of the mirror_ratio row gave no value:
+at the low end of the PG sweep (VSG 0.5 V) the leakage into VRES exceeded M1's current, I1 changed sign, and
+ln(I1) for the printed gm/Id failed, which took the whole print, the row's figure with it. The figure itself
+(0.0315% for that sample) does not use gm/Id. Fix: gm/Id from ln(|I1|) (`benches/mirror.sp`); the 50 samples
+give 0.0671% at 3 sigma and gm/Id 17.1 and 17.0 /V at 10 and 40 nA (`signoff sim signoff/drato.toml mirror
+--corner tt --samples 50`).
