@@ -76,21 +76,24 @@ Made by the clean-clone `.ci/run` of commit cf9bc22 (`signoff run signoff/drato.
 
 <!-- results end -->
 
-The same run, row by corner (schematic; "no value" is a run whose measurement failed):
+The same run, row by corner (merged extraction of the drawn core, the other blocks schematic):
 
 | row | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|
-| range_ratio (3.92 to 4.08) | 3.927 | 3.913 | 3.966 | pending at ss_cold |
-| startup from a 10 us / 1 ms ramp (at most 5 ms) | 0.60 / 1.72 ms | 0.84 / 1.97 ms | 1.02 / 1.95 ms | met |
-| loop_stability (at most 20%, low / high range) | 0.2% / 1.9% | 0.4% / 4.8% | 0.2% / 3.4% | met |
-| drift (at most 150 ppm/C) | 234.5 ppm/C at TC 17, FT 29 | no value: the code rails above 31 | no value: the code rails below 0 | pending |
-| restart (at most 5 ms, a row of the project's own) | 0.30 ms | 0.15 ms | 0.56 ms | met |
+| range_ratio (3.92 to 4.08) | 3.972 | 3.959 (3.978 at 27 C) | 4.008 (3.963 at 27 C) | met |
+| startup from a 10 us / 1 ms ramp (at most 5 ms) | 0.56 / 1.40 ms | 0.84 / 1.60 ms | 0.96 / 1.76 ms | met |
+| loop_stability (at most 20%, low / high range) | 0.2% / 2.9% | 0.4% / 2.6% | 0.6% / 4.1% | met |
+| drift (at most 150 ppm/C) | 238.7 ppm/C at TC 17, FT 27 | 276.3 ppm/C at TC 31, FT 2 | 312.2 ppm/C at TC 4, FT 62 | pending |
+| restart (at most 5 ms, a row of the project's own) | 0.36 ms | 0.32 ms | 0.48 ms | met |
 
-Against the redesign's first whole run (commit 3870277), start-up and loop stability are met again at every
-corner (the start cell's copy and the compensation, `docs/failures.md`), and ring attempt 2 brings the
-range ratio at tt and ff_hot inside its limits and the drift at tt from 310 to 234.5 ppm/C. The first cut
-gave 235 ppm/C at tt. The power row is met at 317.6 nW, 2.4 nW under its limit, and the line row at
-ss_cold at 4889 ppm/V, near its 5000.
+Against the run of commit 58b9f51: the high range at ss, 0 C settles (it was a limit cycle of the loop on the
+drawn core, from O1's wiring: O1's lane is now shielded from the common source, and the compensation's zero
+resistor is halved in the high range), so range ratio, start-up and function at every corner are met; the
+string's tap at R/4.06 centres the range ratio; the string's wider span (2.10) trims every corner within
+0.22% of 32 kHz, where ff_hot railed 3.7% high. Drift is still missed at every corner, by 89 to 162 ppm/C,
+after three redesign attempts (`docs/failures.md`); at ff_hot the TC code is chosen at the first FT, 10% of
+R away from the final one. The power row is met at 315.5 nW, 4.5 nW under its limit, and the line row at
+ss_cold at 4306 ppm/V.
 
 The rows of the model, the calibration and the logic are not built yet; `signoff/pending` lists them with
 every other open item.
@@ -147,14 +150,15 @@ for the offset bench's law, so neither the ring nor the array alone brings the d
 
 The matched core (mirror, OTA input pair with the TC array, load mirror, switches and TC inverters) is
 drawn by `layout/drato_core.py` from the schematic's sizes: each TC group's two sides share one centroid in
-a point-symmetric 17 x 3 grid with dummies, the mirror and load units in common-centroid rows, a tie strip on
-every row. `signoff run signoff/drato_core.toml` (in CI) judges its DRC (KLayout's deck and Magic's full
+a point-symmetric 13 x 3 grid with dummies, the mirror and load units in common-centroid rows, a tie strip on
+every row, and in every array row the OTA's output O1 on the outer lane behind a grounded one, away from the
+common source (its 145 fF of coupling had left the high range in a limit cycle at ss, 0 C). `signoff run signoff/drato_core.toml` (in CI) judges its DRC (KLayout's deck and Magic's full
 rules), LVS, extraction and one row on the core alone, and plants one layout fault; its configuration runs
-at gmin 1e-15 S, since ngspice's default gmin across each of the flat netlist's 1,974 fingers read as 12 mV
+at gmin 1e-15 S, since ngspice's default gmin across each of the flat netlist's fingers (1,974 with the array's first base of 15, 1,522 now) read as 12 mV
 of extra offset. Every whole-circuit row of `signoff/drato.toml` simulates the drawn core: `make merged`
 takes Magic's extraction (`signoff extract`) and merges each group's fingers into one nf-finger instance,
 as the schematic writes a group (`tools/merge_fingers.py`); signoff matches that netlist against the
-schematic and against Magic's capacitance (all 3789 fF kept) before it simulates it.
+schematic and against Magic's capacitance (all 3409 fF kept) before it simulates it.
 
 ![Core layout](docs/plots/drato_core_layout.png)
 

@@ -36,20 +36,20 @@ through it.
 
 ## Characteristics at tt, 27 C, 1.8 V, default codes
 
-Every figure is from the clean-clone `.ci/run` of commit cf9bc22 (`signoff run signoff/drato.toml`,
-schematic netlists), except the TC step and span, which come from `signoff sim signoff/drato.toml offset
---corner tt --samples 0` (commit 2919717, the same core).
+Every figure is from the clean-clone `.ci/run` of commit 26e15ff (`signoff run signoff/drato.toml`; the
+drawn core as its merged extraction, the other blocks as schematic netlists), except where a row names
+another run.
 
 | quantity | value |
 |---|---|
-| low-range frequency | 33.40 kHz |
-| high-range frequency | 131.2 kHz |
-| high-to-low ratio | 3.927 |
-| start-up to 1% of the final period, from the ramp's start | 0.60 ms from a 10 us ramp, 1.72 ms from a 1 ms ramp (at most 1.97 ms over the corners) |
-| total power, high range | 317.6 nW |
-| line sensitivity, low range, 1.62 to 1.98 V | 1015 ppm/V (4889 ppm/V at ss_cold, near the 5000 ppm/V limit) |
-| period overshoot after a one-LSB FT step | 0.2% low range, 1.9% high range (at most 4.8% over the corners) |
-| restart after the branch current is forced to zero for 0.3 ms | 0.30 ms (0.15 to 0.56 ms over the three corners) |
+| low-range frequency | 32.82 kHz |
+| high-range frequency | 130.4 kHz |
+| high-to-low ratio | 3.972 (3.959 to 4.008 over the three corners) |
+| start-up to 1% of the final period, from the ramp's start | 0.56 ms from a 10 us ramp, 1.40 ms from a 1 ms ramp (at most 1.76 ms over the corners) |
+| total power, high range | 315.5 nW (285.9 nW core and ring, 29.6 nW level shifter) |
+| line sensitivity, low range, 1.62 to 1.98 V | 979 ppm/V (4306 ppm/V at ss_cold; limit 5000 ppm/V) |
+| period overshoot after a one-LSB FT step | 0.2% low range, 2.9% high range (at most 4.1% over the corners) |
+| restart after the branch current is forced to zero for 0.3 ms | 0.36 ms (0.32 to 0.48 ms over the three corners) |
 | FT step | 1.75% of R at FT = 0 (R at FT 0 is 27.0 MOhm, R(63)/R(0) = 2.10; string netlist, `tests/test_drift.py`) |
 | TC step over codes 3 to 28 | 3.42 to 5.45 mV of Vos; codes 0 to 31 span 103 to 240 mV (offset bench, commit 4affaee) |
 | high range tap | R/4.06 at every FT code (tap bench: 4.056 to 4.060 at tt), which centres the range ratio on 4 |
@@ -75,7 +75,7 @@ chosen before the frequency trim tilts the compensation once FT moves the curren
 
 ## Plots
 
-Both plots are of the circuit of commit cf9bc22 at tt (schematic): the ring bench (`signoff sim ... ring --corner tt`) and the osc bench's 1 ms-ramp run (`signoff sim ... osc --corner tt`), drawn by `make plots`.
+The ring plot is of the ring of commit cf9bc22 at tt (ring bench, `signoff sim ... ring --corner tt`, schematic); the start-up plot is the osc bench's 1 ms-ramp run at tt of the clean-clone `.ci/run` of commit 26e15ff (merged extraction of the drawn core). Both are drawn by tools/plots.py.
 
 ![Ring alone: frequency and charge per cycle over VRING](plots/ring_f_vring.png)
 

@@ -9,10 +9,10 @@ a line says otherwise, and name the command that made them.
 | finding | test or run | figure | state |
 |---|---|---|---|
 | DR-1 drift from eq. 7, not R alone | `make ring` (ring alone); drift row (`signoff run`) | VRING for 32 kHz: 0.543, 0.502, 0.440 V at 0, 27, 70 C (-1.47 mV/K, three times the plan's slope); eq. 7 best box about 190 ppm/C (model of eq. 7 with the ring's figures); drift row: see the README's table | open: the drift row misses 150 ppm/C, see `docs/failures.md` |
-| DR-2 ratio with temperature | range_ratio row at every corner; tap_ratio row | range ratio 4.061 at tt, 4.015 at ss_cold, 4.365 at ff_hot (clean-clone `signoff run`, osc bench); string ratio 3.996 to 3.998 over all 64 FT codes at tt (`signoff sim ... tap --corner tt`) | open: missed at ff_hot (`docs/failures.md`); the ratio at 0 and 70 C at tt is not run yet |
+| DR-2 ratio with temperature | range_ratio row at every corner; tap_ratio row | range ratio 3.972 at tt, 3.959 at ss_cold (3.978 at 27 C), 4.008 at ff_hot (3.963 at 27 C), with the string's tap at R/4.06 (clean-clone `.ci/run` of commit 83651fd, osc bench, merged extraction of the drawn core); string ratio 4.051 to 4.060 over all 64 FT codes at the three corners (tap_ratio row, same run). Earlier: 4.061, 4.015, 4.365 (first cut) | met at the three corners; the ratio at 0 and 70 C at tt alone is not run |
 | DR-3 reach of the one-sided array | drift row (chosen code, fails at code 0 or 31); trim_coverage row | 50 mismatch samples at tt: Vos at code 10 from 80.8 to 88.9 mV, worst margin 8.47 codes (clean-clone `signoff run`, offset bench); drift probes: code near 12 at tt, above 31 at ss_cold, 0 at ff_hot | trim coverage met; the reach across corners is not (`docs/failures.md`, drift attempt 2) |
-| DR-4 FT reach | function_corners row; FT step at each corner's code | FT LSB 1.48% of R at FT = 0 (DC run of the string at tt) | function_corners in the README's table; calibration rows not built yet |
-| DR-5 body effect on Vos | line_sensitivity row | 546, 1525 and 264 ppm/V at tt, ss_cold and ff_hot (clean-clone `signoff run`, line bench) | met |
+| DR-4 FT reach | function_corners row; FT step at each corner's code | FT LSB 1.75% of R at FT = 0, span R(63)/R(0) = 2.10 (string netlist; `tests/test_drift.py`); the drift bench trims every corner within 0.22% of 32 kHz: FT 27 at tt, FT 2 at ss_cold, FT 62 at ff_hot (clean-clone `.ci/run` of commit 83651fd); the first string (LSB 1.5%, span 1.94) railed at FT 63 at ff_hot, 3.7% high | met for the three corners in the drift bench; the calibration rows are not built yet |
+| DR-5 body effect on Vos | line_sensitivity row | 979, 4306 and 670 ppm/V at tt, ss_cold and ff_hot (clean-clone `.ci/run` of commit 83651fd, line bench, merged extraction) | met |
 | DR-6 level-shifter charge and current | `make lsbench`; power row prints the level shifter apart | VRING charge 1.7953 fF at 1.62 V and 1.7957 fF at 1.98 V (0.0003 fF of change); level shifter 18.2 nW of 168.9 nW in the high range (`signoff sim ... power --corner tt`) | met at tt |
 | DR-7 start-up on a RANGE switch | `make loopopen` (loop broken at PG); osc bench settling after each RANGE edge | settling 0.36 ms up, 0.52 ms down (`signoff sim ... osc --corner tt`) | the start cell does not fire on a RANGE switch; the open-loop run (`make loopopen`, tt) finds the restoring crossing in each range and a second one at a few pA, the zero-current state that the precharge leaves (`docs/failures.md`) |
 | DR-8 off-switch leakage | leak_off row (`benches/leak.sp`: every FT code, both ranges, VRES 0.15-0.45 V) | worst off switch 0.0285 % of the branch current at ff_hot (range stack, low range, FT 63, VRES 0.15 V), 0.0105 % at tt, 0.0121 % at ss_cold; all leakage added, an upper bound on R's shortening, 0.153 % at ff_hot, about half of it the simulator's gmin (`signoff sim signoff/drato.toml leak --corner X`, schematic, commit 90487a3) | met |
@@ -30,7 +30,7 @@ a line says otherwise, and name the command that made them.
 | R-5 zero-current state after start | osc bench at the R-5 crossing (ss, 0 C, 1.62 V, res and cap low; scratch corner); restart row | the precharge's switch now latches off before its capacitor is grounded: the crossing runs at 44.58 kHz from 2.0 ms through RANGE up and back (scratch `signoff sim ... osc --corner r5`); VRING's peak 0.755 V against 0.646 V final | answered for the precharge's fault; the overshoot is not reduced, and the osc bench's post-processing can't time this start inside its window |
 | R-6 array leakage at ff, 70 C | `benches/core_leak.sp` (design run) | 52.6 pA on DL: 1.14 mV of Vos at ff_hot with the base of 6 units (1.39 mV with 15; target 0.5 mV), the same within 0.03 mV at gmin 1e-15 S (`signoff sim ... core_leak --corner ff_hot --schematic`, commit 4affaee) | open (pending `core-leakage`) |
 | R-7 typed-in operating point | offset bench | the bench now runs the loop with the real string, core, filters and start-up (a diode NMOS stands in for the ring) and clamps the core at that point; code margin 12.5 at tt without mismatch | built; trim_coverage as in CI's table |
-| R-8 CI time | CI log prints each configuration's time; drift points of a stage in parallel (five at once), each stopped at the first look where it has settled | the clean-clone `signoff run` of commit 3870277 took 3986 s for its rows on 8 cores; the offset bench's 50 samples now solve a loop each; the clean-clone `.ci/run` of commit cf9bc22: 4610 s in all, 4327 s of it for signoff/drato.toml and 270 s for signoff/drato_core.toml; drift bench at tt (`signoff sim` of a scratch copy with `--workers 2`, merged extraction): 19 runs of 31.4 simulated ms, 1825 s wall and 2895 s CPU with runs of a fixed length; 20 runs of 21.3 ms, 1345 s and 2259 s when each run stops once settled and resumes from the state nearest in temperature, then code, with a ramp at 70 C for the hot probes. The stages' longest runs add up to 10.6 ms before and 7.35 ms after, about 1100 and 790 s with five workers from the same runs' times (6.45 ms at ss_cold). Tried on one settled point (tt, 27 C, 1 ms): a step limit of 0.4 or 1 us instead of 0.2 us saves nothing and moves F by -88 and -242 ppm; reltol 5e-4 or 1e-3 runs 1.8 to 2.1 times faster, but its 10-period windows scatter by 100 ppm instead of 5; vntol 1e-6, trtol 14 and the KLU solver change the time by 8% or less; the deck keeps its step and the configuration's options | open: over the 60-minute target (pending `ci-time`) |
+| R-8 CI time | CI log prints each configuration's time; drift points of a stage in parallel (five at once), each stopped at the first look where it has settled | the clean-clone `signoff run` of commit 3870277 took 3986 s for its rows on 8 cores; the offset bench's 50 samples now solve a loop each; the clean-clone `.ci/run` of commit cf9bc22: 4610 s in all, 4327 s of it for signoff/drato.toml and 270 s for signoff/drato_core.toml; drift bench at tt (`signoff sim` of a scratch copy with `--workers 2`, merged extraction): 19 runs of 31.4 simulated ms, 1825 s wall and 2895 s CPU with runs of a fixed length; 20 runs of 21.3 ms, 1345 s and 2259 s when each run stops once settled and resumes from the state nearest in temperature, then code, with a ramp at 70 C for the hot probes. The stages' longest runs add up to 10.6 ms before and 7.35 ms after, about 1100 and 790 s with five workers from the same runs' times (6.45 ms at ss_cold). Tried on one settled point (tt, 27 C, 1 ms): a step limit of 0.4 or 1 us instead of 0.2 us saves nothing and moves F by -88 and -242 ppm; reltol 5e-4 or 1e-3 runs 1.8 to 2.1 times faster, but its 10-period windows scatter by 100 ppm instead of 5; vntol 1e-6, trtol 14 and the KLU solver change the time by 8% or less; the deck keeps its step and the configuration's options; clean-clone `.ci/run` of commit 83651fd: 3716 s for signoff/drato.toml's rows, about 66 minutes in all, after the offset bench's servo (9 to 30 s a sample, was 96 s), drift runs that stop once settled (1935 to 2103 s a corner on the loaded machine), line and power benches cut to about half and a third of their steps, and the osc bench's high range cut to 0.6 ms | open: about 6 minutes over the 60-minute target (pending `ci-time`) |
 | R-9 unsettled drift points | drift bench: a point counts when two consecutive 10-period windows agree within 100 ppm; ngspice halts every 0.05 ms of simulated time and the run stops at the first look where the rule holds, failing at 3.6 ms (4.6 ms from the ramp); the log prints each point's settling and run length | first cut at tt: the old bench's 35 C point read 32089.6 Hz, the settled one 32159.6 Hz (final windows 32166-32168 Hz); box 201.7 against 234.9 ppm/C | built |
 | P-1 drift targets | ring bench, `tools/eq7.py` | beta 2.19e-3 (tt), 1.77e-3 (ss_cold), 2.57e-3 (ff_hot); Ceq rise 0-70 C +4.1% at tt with Ceq(35) 1.07% below the mean of the ends; ring attempt 2: beta 3.28e-3 (tt), 2.71e-3 (ss_cold), 3.71e-3 (ff_hot), worse; Ceq rise 0-70 C 0.84% at tt, bow at 35 C -0.12% | open: the bow is met at tt and ss_cold; beta is missed further |
 | P-2 TC span and steps | offset bench | see R-3 | open: reach met at every corner, steps up to 5.8 mV |
