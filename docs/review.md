@@ -19,7 +19,7 @@ a line says otherwise, and name the command that made them.
 | DR-9 calibration sequences | logic bench | none yet | not built yet (pending `controller`) |
 | DR-10 ring operating point derived | `make ring` | 32.4 kHz at tt with R = 49.7 MOhm at FT 25, derived from the ring's charge per cycle 0.52 pF at 0.5 V | answered |
 | DR-11 calibration on transistors | calibration_transistors row | none yet | not built yet |
-| DR-12 CI time | CI log prints each configuration's time | whole-circuit transients cost 2 to 4 CPU minutes a simulated ms in the low range and about four times that in the high range; a clean-clone run with the longer timelines of an earlier commit had not finished after 60 minutes, so the timelines were shortened | open: CI exceeds the 30-minute aim |
+| DR-12 CI time | CI log prints each configuration's time | whole-circuit transients cost 2 to 4 CPU minutes a simulated ms in the low range and about four times that in the high range; a clean-clone run with the longer timelines of an earlier commit had not finished after 60 minutes, so the timelines were shortened; clean-clone `.ci/run` of commit 26e15ff: 47 minutes (see R-8) | open: within the 60-minute bound, over the 30-minute aim |
 | DR-13 resistor coefficient | `tests/test_xhigh_tc.py` | R at 0, 27, 70 C at typical, high and low passives within 0.1% of the kit's tc1, tc2; a mismatch sample differs by -0.58% | met |
 | S-1 trim order | drift row (`tools/drift.py`: FT, TC, FT), calibration rows | first cut at tt: FT 25 to 27 from the first point, TC 12, FT back to 25 (`signoff sim ... drift --corner tt`, scratch copy) | built in the drift bench; the calibration rows are not built yet |
 | S-2 tap at every FT code | tap_ratio row at every corner | the tap at R/4.06 (range ratio attempt 3): 4.056 to 4.060 over 64 codes at tt, 4.051 to 4.059 at ss_cold, 4.056 to 4.059 at ff_hot (`signoff sim ... tap --corner X --schematic`, commit be2b652 and its parent); before, at R/4: 3.996 to 3.998 at tt | met |
@@ -30,7 +30,7 @@ a line says otherwise, and name the command that made them.
 | R-5 zero-current state after start | osc bench at the R-5 crossing (ss, 0 C, 1.62 V, res and cap low; scratch corner); restart row | the precharge's switch now latches off before its capacitor is grounded: the crossing runs at 44.58 kHz from 2.0 ms through RANGE up and back (scratch `signoff sim ... osc --corner r5`); VRING's peak 0.755 V against 0.646 V final | answered for the precharge's fault; the overshoot is not reduced, and the osc bench's post-processing can't time this start inside its window |
 | R-6 array leakage at ff, 70 C | `benches/core_leak.sp` (design run) | 52.6 pA on DL: 1.14 mV of Vos at ff_hot with the base of 6 units (1.39 mV with 15; target 0.5 mV), the same within 0.03 mV at gmin 1e-15 S (`signoff sim ... core_leak --corner ff_hot --schematic`, commit 4affaee) | open (pending `core-leakage`) |
 | R-7 typed-in operating point | offset bench | the bench now runs the loop with the real string, core, filters and start-up (a diode NMOS stands in for the ring) and clamps the core at that point; code margin 12.5 at tt without mismatch | built; trim_coverage as in CI's table |
-| R-8 CI time | CI log prints each configuration's time; drift points of a stage in parallel (five at once), each stopped at the first look where it has settled | the clean-clone `signoff run` of commit 3870277 took 3986 s for its rows on 8 cores; the offset bench's 50 samples now solve a loop each; the clean-clone `.ci/run` of commit cf9bc22: 4610 s in all, 4327 s of it for signoff/drato.toml and 270 s for signoff/drato_core.toml; drift bench at tt (`signoff sim` of a scratch copy with `--workers 2`, merged extraction): 19 runs of 31.4 simulated ms, 1825 s wall and 2895 s CPU with runs of a fixed length; 20 runs of 21.3 ms, 1345 s and 2259 s when each run stops once settled and resumes from the state nearest in temperature, then code, with a ramp at 70 C for the hot probes. The stages' longest runs add up to 10.6 ms before and 7.35 ms after, about 1100 and 790 s with five workers from the same runs' times (6.45 ms at ss_cold). Tried on one settled point (tt, 27 C, 1 ms): a step limit of 0.4 or 1 us instead of 0.2 us saves nothing and moves F by -88 and -242 ppm; reltol 5e-4 or 1e-3 runs 1.8 to 2.1 times faster, but its 10-period windows scatter by 100 ppm instead of 5; vntol 1e-6, trtol 14 and the KLU solver change the time by 8% or less; the deck keeps its step and the configuration's options; clean-clone `.ci/run` of commit 83651fd: 3716 s for signoff/drato.toml's rows, about 66 minutes in all, after the offset bench's servo (9 to 30 s a sample, was 96 s), drift runs that stop once settled (1935 to 2103 s a corner on the loaded machine), line and power benches cut to about half and a third of their steps, and the osc bench's high range cut to 0.6 ms | open: about 6 minutes over the 60-minute target (pending `ci-time`) |
+| R-8 CI time | CI log prints each configuration's time; drift points of a stage in parallel (five at once), each stopped at the first look where it has settled | the clean-clone `signoff run` of commit 3870277 took 3986 s for its rows on 8 cores; the offset bench's 50 samples now solve a loop each; the clean-clone `.ci/run` of commit cf9bc22: 4610 s in all, 4327 s of it for signoff/drato.toml and 270 s for signoff/drato_core.toml; drift bench at tt (`signoff sim` of a scratch copy with `--workers 2`, merged extraction): 19 runs of 31.4 simulated ms, 1825 s wall and 2895 s CPU with runs of a fixed length; 20 runs of 21.3 ms, 1345 s and 2259 s when each run stops once settled and resumes from the state nearest in temperature, then code, with a ramp at 70 C for the hot probes. The stages' longest runs add up to 10.6 ms before and 7.35 ms after, about 1100 and 790 s with five workers from the same runs' times (6.45 ms at ss_cold). Tried on one settled point (tt, 27 C, 1 ms): a step limit of 0.4 or 1 us instead of 0.2 us saves nothing and moves F by -88 and -242 ppm; reltol 5e-4 or 1e-3 runs 1.8 to 2.1 times faster, but its 10-period windows scatter by 100 ppm instead of 5; vntol 1e-6, trtol 14 and the KLU solver change the time by 8% or less; the deck keeps its step and the configuration's options; clean-clone `.ci/run` of commit 83651fd: 3716 s for signoff/drato.toml's rows, about 66 minutes in all, after the offset bench's servo (9 to 30 s a sample, was 96 s), drift runs that stop once settled (1935 to 2103 s a corner on the loaded machine), line and power benches cut to about half and a third of their steps, and the osc bench's high range cut to 0.6 ms; clean-clone `.ci/run` of commit 26e15ff, empty HOME, machine otherwise idle: 47 minutes in all, 2601 s for signoff/drato.toml and 168 s for signoff/drato_core.toml (the run of 83651fd shared the machine with two scratch ngspice runs) | met: within 60 minutes on 8 cores |
 | R-9 unsettled drift points | drift bench: a point counts when two consecutive 10-period windows agree within 100 ppm; ngspice halts every 0.05 ms of simulated time and the run stops at the first look where the rule holds, failing at 3.6 ms (4.6 ms from the ramp); the log prints each point's settling and run length | first cut at tt: the old bench's 35 C point read 32089.6 Hz, the settled one 32159.6 Hz (final windows 32166-32168 Hz); box 201.7 against 234.9 ppm/C | built |
 | P-1 drift targets | ring bench, `tools/eq7.py` | beta 2.19e-3 (tt), 1.77e-3 (ss_cold), 2.57e-3 (ff_hot); Ceq rise 0-70 C +4.1% at tt with Ceq(35) 1.07% below the mean of the ends; ring attempt 2: beta 3.28e-3 (tt), 2.71e-3 (ss_cold), 3.71e-3 (ff_hot), worse; Ceq rise 0-70 C 0.84% at tt, bow at 35 C -0.12% | open: the bow is met at tt and ss_cold; beta is missed further |
 | P-2 TC span and steps | offset bench | see R-3 | open: reach met at every corner, steps up to 5.8 mV |
