@@ -87,6 +87,18 @@ def test_row_ends_are_dummies():
                 assert ends == (("ts", "ts") if row.name != "mirror" else ("VDD", "VDD")), row.name
 
 
+def test_o1_lane_is_shielded_from_ts():
+    print("checking that in every array row O1's lane lies at the edge, a VSS lane between it and ts")
+    sizes, blocks, fingers = placed()
+    rows = [row for block in blocks for row in block if row.name.startswith("array")]
+    assert rows
+    for row in rows:
+        sd = {net: y for (net, role), y in row.lanes.items() if role in ("sd", "shield")}
+        o1, vss, ts = sd["O1"], row.lanes[("VSS", "shield")], sd["ts"]
+        assert o1 == max(sd.values()) or o1 == min(sd.values()), row.name
+        assert abs(o1 - vss) == pytest.approx(lay.PITCH) and abs(o1 - ts) > abs(vss - ts), row.name
+
+
 @pytest.mark.parametrize("edit", [
     (r"(xb2 .*?)nf=144", r"\1nf=143"),       # a binary group one finger short
     (r"(xpb .*?)nf=216", r"\1nf=213"),       # base units unequal on the two sides

@@ -35,5 +35,5 @@ a line says otherwise, and name the command that made them.
 | P-1 drift targets | ring bench, `tools/eq7.py` | beta 2.19e-3 (tt), 1.77e-3 (ss_cold), 2.57e-3 (ff_hot); Ceq rise 0-70 C +4.1% at tt with Ceq(35) 1.07% below the mean of the ends; ring attempt 2: beta 3.28e-3 (tt), 2.71e-3 (ss_cold), 3.71e-3 (ff_hot), worse; Ceq rise 0-70 C 0.84% at tt, bow at 35 C -0.12% | open: the bow is met at tt and ss_cold; beta is missed further |
 | P-2 TC span and steps | offset bench | see R-3 | open: reach met at every corner, steps up to 5.8 mV |
 | P-3 RANGE-edge charge | ring bench: VRING step on a RANGE edge with VRING fed from a current | 27-30 mV at tt, 29-33 mV at ss_cold, 25-27 mV at ff_hot (target 30 mV); ring attempt 2: at most 21.1, 21.6, 19.3 mV at tt, ss_cold, ff_hot | met |
-| P-4 restart | restart row (PG held at VDD for 0.3 ms, then released) | 0.72, 0.58 and 1.02 ms at tt, ss_cold and ff_hot (`signoff sim ... restart --corner X`, start commit 7ef0112); the start cell draws 0.22 nA in the low range, 0.72 nA in the high range ; after the start cell's copy moved to the mirror's 2/8 unit (commit 848925c): 0.35 ms at ss_cold and 1.11 ms at ff_hot (`signoff sim ... restart --corner X`; tt not rerun) | met for a dropout in which O1 keeps its charge; a restart from a discharged O1 without a ramp rests on a leakage pull-up and takes seconds (pending `restart-discharged`) |
+| P-4 restart | restart row (PG held at VDD for 0.3 ms, then released) | 0.72, 0.58 and 1.02 ms at tt, ss_cold and ff_hot (`signoff sim ... restart --corner X`, start commit 7ef0112); the start cell draws 0.22 nA in the low range, 0.72 nA in the high range ; after the start cell's copy moved to the mirror's 2/8 unit (commit 848925c): 0.35 ms at ss_cold and 1.11 ms at ff_hot (`signoff sim ... restart --corner X`; tt not rerun); clean-clone `.ci/run` of commit 26e15ff: 0.36, 0.32 and 0.48 ms at tt, ss_cold and ff_hot | met for a dropout in which O1 keeps its charge; a restart from a discharged O1 without a ramp rests on a leakage pull-up and takes seconds (pending `restart-discharged`) |
 | P-5 trim order cost | drift bench: FT from one measured F and the string's R(FT), the code and its neighbours in parallel | 16 runs a corner in five stages (first cut at tt); drift attempt 3 on the merged extraction: 20 runs in six stages at tt, 16 in five at ss_cold (the code at the rail needs no neighbour), a run 0.75 to 1.25 ms after a resume (`signoff sim signoff/drato.toml drift --corner tt` and `--corner ss_cold` on a scratch copy with `--workers 2`, merged extraction) | built |
