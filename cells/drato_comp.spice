@@ -30,7 +30,7 @@ cw_pm pm vss 5f
 * (docs/failures.md). So RANGE shorts half of it: 1.9 MOhm low, 0.95 MOhm high.
 xrz1 O1 rzm VSS sky130_fd_pr__res_xhigh_po_0p35 l=130 $ 0.95 MOhm, both ranges
 xrz2 rzm oc VSS sky130_fd_pr__res_xhigh_po_0p35 l=130 $ 0.95 MOhm, low range only
-xsz rzm RANGE oc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on: tens of kOhm at VGS 1.1 V; no DC across it, so no leakage path from O1
+xsz rzm RANGE oc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on: tens of kOhm at VGS 1.1 V; off, no DC across it, and its junctions' fA reach O1 only through Rz
 xcs0 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
 xcs1 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS
 xcs2 VSS oc VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.4 pF in accumulation, own well on VSS

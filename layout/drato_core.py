@@ -291,8 +291,8 @@ class Row:
         if self.tie in sd:
             sd.remove(self.tie)
         sd.insert(len(sd) // 2, self.tie)
-        # a quiet net's lane goes to the edge, with a grounded lane between it and the rest: no met2 lane of
-        # another net lies beside it
+        # a quiet net's lane goes to the edge, with a grounded lane between it and the rest: no other signal's
+        # met2 lane lies beside it
         for quiet, shield in self.shields:
             if quiet in sd:
                 sd.remove(quiet)
@@ -545,9 +545,10 @@ def make_rows(sizes, cols):
         cur.gates.append(("ts", "up"))
         cur.diffs.append("ts")
         islands.append(cur)
-        # O1 is the OTA's high-impedance output: beside the ts lane, 145 fF of met2 coupling fed the common
-        # source's ripple into it and the high range oscillated at ss, 0 C (docs/failures.md); a VSS lane
-        # now lies between them
+        # O1 is the OTA's high-impedance output: beside the ts lane it had 145 fF of met2 coupling to the
+        # common source, 39 fF with a VSS lane between them. With the coupling the high range at ss, 0 C
+        # cycled by 4% of its period, with the shield alone by 3%; drato_comp's zero resistor, halved in the
+        # high range, ends the cycle (docs/failures.md)
         row = Row("p", "ts", islands, f"array{r}", shields=(("O1", "VSS"),))
         row.cells = [grid[(r, c)] for c in range(cols)]
         tsblock.append(row)

@@ -153,7 +153,8 @@ The matched core (mirror, OTA input pair with the TC array, load mirror, switche
 drawn by `layout/drato_core.py` from the schematic's sizes: each TC group's two sides share one centroid in
 a point-symmetric 13 x 3 grid with dummies, the mirror and load units in common-centroid rows, a tie strip on
 every row, and in every array row the OTA's output O1 on the outer lane behind a grounded one, away from the
-common source (its 145 fF of coupling had left the high range in a limit cycle at ss, 0 C). `signoff run signoff/drato_core.toml` (in CI) judges its DRC (KLayout's deck and Magic's full
+common source (145 fF of coupling before, 39 fF now; with the zero resistor that RANGE halves, this
+ended a limit cycle of the high range at ss, 0 C, `docs/failures.md`). `signoff run signoff/drato_core.toml` (in CI) judges its DRC (KLayout's deck and Magic's full
 rules), LVS, extraction and one row on the core alone, and plants one layout fault; its configuration runs
 at gmin 1e-15 S, since ngspice's default gmin across each of the flat netlist's fingers (1,974 with the array's first base of 15, 1,522 now) read as 12 mV
 of extra offset. Every whole-circuit row of `signoff/drato.toml` simulates the drawn core: `make merged`
