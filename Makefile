@@ -9,7 +9,7 @@ LAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CORE_GDS := build/layout/drato_core.gds
 CORE_MERGED := build/layout/drato_core_merged.spice
 
-.PHONY: all kit layout merged layout-png sim test pytest signoff pending ring loopopen lsbench plots table clean
+.PHONY: all kit layout merged layout-png sim test pytest signoff pending ring loopopen lsbench model cal rtl flow plots table clean
 
 all: kit
 
@@ -70,14 +70,33 @@ loopopen: kit
 lsbench:
 	$(SIGNOFF) sim signoff/drato.toml ls --corner tt
 
-# the datasheet's plots, from the last make ring and make sim
+# the real-number model against the whole circuit, and the calibration on the model, at typical
+model: kit merged
+	$(SIGNOFF) sim signoff/drato.toml model --corner tt
+
+cal: kit merged
+	$(SIGNOFF) sim signoff/drato.toml cal --corner tt
+
+# the controller's bench around the model and its reset test, in Icarus
+rtl:
+	$(PYTHON) tools/rtl.py
+
+# the calibration controller through the stock OpenROAD flow: routing violations, slack at both corners
+flow:
+	$(PYTHON) tools/flow.py
+
+# the datasheet's plots, from the last make ring and make sim, and from the last signoff run (RUN)
+RUN ?= build/signoff/drato/spec
 plots:
 	$(PYTHON) tools/plots.py ring build/signoff/drato.sim.ring/spec/ring/tt/run.log docs/plots/ring_f_vring.png
 	$(PYTHON) tools/plots.py startup build/signoff/drato.sim.osc/spec/osc/tt_tramp_1m/osc.txt docs/plots/startup_tt.png
+	$(PYTHON) tools/plots.py trim docs/plots/trim_temperature.png $(foreach c,tt ss_cold ff_hot,$(c)=$(RUN)/drift/$(c)/command.log)
+	$(PYTHON) tools/plots.py supply docs/plots/supply.png $(foreach c,tt ss_cold ff_hot,$(c)=$(RUN)/line/$(c)/run.log)
 
-# README's table of results, from the last signoff run
+# the table of results in the README and the datasheet, from the last signoff run
 table:
 	$(PYTHON) tools/table.py README.md "\`signoff run signoff/drato.toml\`" build/signoff/drato/spec/table.md
+	$(PYTHON) tools/table.py docs/datasheet.md "\`signoff run signoff/drato.toml\`" build/signoff/drato/spec/table.md
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-DRATO drift point: the whole circuit in the low range at one TC and FT code and one temperature
+DRATO drift point: the whole circuit in one range at one TC and FT code and one temperature
 
 * read by tools/drift.py, which fills in the fields between at-signs; the resistor with its body coefficient
 * comes ahead of the kit's models, since ngspice keeps a subcircuit's first definition
@@ -13,8 +13,8 @@ DRATO drift point: the whole circuit in the low range at one TC and FT code and 
 * supplies: a 10 us ramp, or held with the node voltages of an earlier point
 @SUPPLY@
 
-* low range
-xrange vdd 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
+* RANGE through a kit inverter: its input at VDD for the low range, at VSS for the high range
+xrange @RANGE_IN@ 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 xbench vdd vddl range clk drato_bench tc=@TC@ ft=@FT@
 
 * the run goes up to the point's limit; tools/drift.py drives ngspice interactively: it halts the run every

@@ -8,6 +8,8 @@ DRATO OTA offset at every TC code, at the working point of a loop solved in the 
 * design offset as a share of VRING: x = Vos/VRING from the design calculation (architecture.md,
 * "What limits drift"); default TC code as in the whole-circuit benches
 .param x_design=0.33 tc_default=16
+* RANGE of the string and the compensation (the model's block run takes the high range too)
+.param rng=0
 
 * 1. loop: core, filters, start-up and the real string at the default FT, low range; the ring is stood
 * in for by a diode-connected NMOS (about 0.5 V at 7 nA, tt), which, like the ring, sets VRING from the
@@ -15,12 +17,16 @@ DRATO OTA offset at every TC code, at the working point of a loop solved in the 
 * (a string solved freely at DC can settle at a false VRES of volts), then lets the loop settle.
 vdd vdd 0 {vdd}
 .ic v(vres)=0.33 v(vring)=0.5 v(pg)={vdd-0.8} v(o1)=0.35
+* the string's inner nodes near their levels at VRES = 0.33 V: solved freely, the high range's working
+* point at ff, 70 C passed through a body voltage of 1e191 V before gmin stepping found it
+.nodeset v(xres.tap)={0.25*(1-rng)} v(xres.lf)={0.17*(1-rng)} v(xres.uf)={0.30-0.07*rng}
 xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc={tc_default} ft=25
 xdut vdd 0 vres vring pg tc4 tc3 tc2 tc1 tc0 inr inf o1 dl drato_core
-xcomp vdd 0 vres vring inr inf o1 dl 0 drato_comp
-xres vdd 0 vres 0 ft5 ft4 ft3 ft2 ft1 ft0 drato_res
+xcomp vdd 0 vres vring inr inf o1 dl range drato_comp
+xres vdd 0 vres range ft5 ft4 ft3 ft2 ft1 ft0 drato_res
+vrng range 0 {vdd*rng}
 xstart vdd 0 pg drato_start
-xring vring vring 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xring vring vring 0 0 sky130_fd_pr__nfet_01v8 w={1+3*rng} l=8 ad={0.29*(1+3*rng)} as={0.29*(1+3*rng)} pd={2.58+6*rng} ps={2.58+6*rng}
 vxd xd 0 {x_design}
 
 * 2. the same core held at that working point: clamps (1e15 ohm, open, while the loop runs; then 1 ohm)

@@ -26,7 +26,12 @@ xcref cref 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 save out vring vcref#branch
 * search VRING for the target frequency (secant on ln F, four runs), at each temperature and range;
 * Ceq = I / (F VRING) over three whole periods after three; non-MIM share = 1 - 5 Qmim / Qcycle
-foreach t 0 27 35 70
+* temperatures searched, and whether the RANGE-edge runs and the slopes follow (the model's block run,
+* tools/model_params.py, sets one temperature a process and no extras)
+set temps = ( 0 27 35 70 )
+set extras = 1
+set first = 1
+foreach t $temps
   foreach r 0 1
     * vectors die with each run's plot: the search keeps its state in shell variables
     if $r = 0
@@ -35,7 +40,7 @@ foreach t 0 27 35 70
       set vb = 0.68
       * after the first temperature, start beside the last one's VRING: a secant from 0.62 V overshot
       * to a VRING too slow for the window at ff, 70 C
-      if $t > 0
+      if $first = 0
         set vv = $v32
         let vbn = $v32 - 0.03
         set vb = "$&vbn"
@@ -157,7 +162,11 @@ foreach t 0 27 35 70
   echo "iring32k_na_t$t = $i32"
   echo "iring128k_na_t$t = $i128"
   * VRING step on RANGE edges, VRING fed by the currents just found (skipped at 35 C)
+  set edges = 0
   if $t <> 35
+    set edges = $extras
+  end
+  if $edges = 1
     let tl = 1/32e3
     let tup = 40e-6 + 5*tl
     let tdn = tup + 3*tl
@@ -213,11 +222,13 @@ foreach t 0 27 35 70
     echo "vring_fed_low_after_t$t = $&vpost"
     alterparam step=0
   end
+  set first = 0
   set vt$t = $v32
   set ct$t = $c32
   set ih$t = $i128
 end
 * slopes over 0-70 C
+if $extras = 1
 let beta = -($vt70 - $vt0)/70/$vt27
 let ceq_rise = $ct70/$ct0 - 1
 let ceq_bow = ($ct35 - ($ct0 + $ct70)/2)/(($ct0 + $ct70)/2)
@@ -226,5 +237,6 @@ echo "beta_vring = $&beta"
 echo "ceq_rise_0_70 = $&ceq_rise"
 echo "ceq_bow_35 = $&ceq_bow"
 echo "p_ring_branch_high_nw = $&p_ring_high_nw"
+end
 .endc
 .end

@@ -104,11 +104,12 @@ class Point:
     state: Path
 
 
-def deck_text(tc, ft, temp, stop_ms, env, state=None):
+def deck_text(tc, ft, temp, stop_ms, env, state=None, high=False):
     fields = {
         "KIT_TC": KIT_TC, "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
         "KIT_CELLS": KIT_CELLS, "TEMP": f"{temp:g}", "TC": tc, "FT": ft, "STOP": f"{stop_ms:g}m",
         "SUPPLY": RESUME.format(state=state) if state else RAMP, "UIC": "uic" if state else "",
+        "RANGE_IN": "0" if high else "vdd",
     }
     text = DECK.read_text()
     for name, value in fields.items():
@@ -118,11 +119,11 @@ def deck_text(tc, ft, temp, stop_ms, env, state=None):
     return text
 
 
-def look_times(skip_ms, limit_ms):
+def look_times(skip_ms, limit_ms, scale=1):
     """Simulated times (ms) at which the clock is judged: from the skip and 20 periods on, every LOOK_MS,
-    and the limit last."""
+    and the limit last; the high range's periods are a quarter as long (scale 4)."""
     looks, k = [], 0
-    while (t := round(skip_ms + FIRST_LOOK_MS + k * LOOK_MS, 6)) < limit_ms:
+    while (t := round(skip_ms + (FIRST_LOOK_MS + k * LOOK_MS) / scale, 6)) < limit_ms:
         looks.append(t)
         k += 1
     return looks + [limit_ms]
@@ -178,20 +179,20 @@ class Ngspice:
         self.log.close()
 
 
-def simulate(folder, tc, ft, temp, env, state=None):
+def simulate(folder, tc, ft, temp, env, state=None, high=False):
     """A settled point, resumed from state (a nodes.ic) or from a supply ramp: the run halts at every
     look, the clock so far is judged, and the run ends at the first look where it has settled."""
-    name = f"tc{tc:02d}_ft{ft:02d}_t{temp:g}"
-    where = f"TC {tc}, FT {ft}, {temp:g} C"
+    name = f"tc{tc:02d}_ft{ft:02d}_t{temp:g}" + ("_high" if high else "")
+    where = f"TC {tc}, FT {ft}, {temp:g} C" + (", high range" if high else "")
     limit, skip = (RESUME_LIMIT_MS, RESUME_SKIP_MS) if state else (RAMP_LIMIT_MS, RAMP_SKIP_MS)
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
-    (run / "deck.sp").write_text(deck_text(tc, ft, temp, limit, env, state))
+    (run / "deck.sp").write_text(deck_text(tc, ft, temp, limit, env, state, high))
     for old in ("clk.txt", "nodes.ic", "look.txt"):
         (run / old).unlink(missing_ok=True)
     spice = Ngspice(run, where)
     try:
-        for i, look in enumerate(look_times(skip, limit)):
+        for i, look in enumerate(look_times(skip, limit, 4 if high else 1)):
             halt = [f"stop when time gt {look * 1e-3:.9e}"] if look < limit else []
             spice.send("delete all", *halt, "resume" if i else "run", "wrdata clk.txt v(clk)")
             try:
@@ -202,7 +203,9 @@ def simulate(folder, tc, ft, temp, env, state=None):
                 spice.fail(f"the run stopped at {t[-1] * 1e3:.4g} ms, short of {look:g} ms")
             rises = rising_crossings(t, clk, 0.9)
             try:
-                f_hz, t_settled = settled_frequency(rises, after=skip * 1e-3)
+                # ten periods low, twenty high (a 2 ms high-range run from a ramp costs minutes, so
+                # the high range resumes from a settled low-range state and settles within 0.3 ms)
+                f_hz, t_settled = settled_frequency(rises, periods=20 if high else 10, after=skip * 1e-3)
             except WaveError:
                 continue
             spice.send("wrnodev nodes.ic")

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""The datasheet's plots, from a ring-alone log (make ring) and an osc bench waveform (make sim).
+"""The datasheet's plots, from a ring-alone log (make ring), an osc bench waveform (make sim), and the
+drift and line benches' logs of a signoff run (one CORNER=LOG a corner).
 
     python3 tools/plots.py ring RUN_LOG OUT.png      F and charge per cycle over VRING at each temperature
     python3 tools/plots.py startup OSC_TXT OUT.png   period by period frequency from the supply ramp on
+    python3 tools/plots.py trim OUT.png CORNER=DRIFT_LOG ...    F over temperature at the trimmed codes
+    python3 tools/plots.py supply OUT.png CORNER=LINE_LOG ...   F at 1.62 and 1.98 V, low range
 """
 import re
 import sys
@@ -60,12 +63,81 @@ def plot_startup(osc_txt, out):
     fig.savefig(out, dpi=90)
 
 
+DRIFT_TEMPS = (("0", 0.0), ("17p5", 17.5), ("35", 35.0), ("52p5", 52.5), ("70", 70.0))
+
+
+def figure(text, name):
+    """The last `name = number` of a log; ValueError if there is none."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+    if not found:
+        raise ValueError(f"no {name} in the log")
+    return float(found[-1])
+
+
+def corner_logs(pairs):
+    """[(corner, text)] from CORNER=LOG arguments; ValueError on a malformed one."""
+    logs = []
+    for pair in pairs:
+        corner, sep, path = pair.partition("=")
+        if not sep or not corner or not path:
+            raise ValueError(f"give CORNER=LOG, not {pair}")
+        logs.append((corner, Path(path).read_text()))
+    if not logs:
+        raise ValueError("no CORNER=LOG given")
+    return logs
+
+
+def trim_points(text):
+    """[(temp, F in kHz)] at the drift bench's five temperatures, with its codes and box drift."""
+    points = [(temp, figure(text, f"f_{tag}c_khz")) for tag, temp in DRIFT_TEMPS]
+    return points, int(figure(text, "tc_code")), int(figure(text, "ft_code")), figure(text, "drift_ppm_c")
+
+
+def plot_trim(out, pairs):
+    fig, ax = plt.subplots(figsize=(5, 3.4))
+    for corner, text in corner_logs(pairs):
+        points, tc, ft, drift = trim_points(text)
+        temps, f = zip(*points)
+        mean = sum(f) / len(f)
+        ax.plot(temps, [(x / mean - 1) * 1e6 for x in f], "o-", label=f"{corner}: TC {tc}, FT {ft}, {drift:.0f} ppm/C")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("low-range F from its mean (ppm)")
+    ax.legend(fontsize=7)
+    ax.set_title("Trimmed at each corner, extracted core (drift bench)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def plot_supply(out, pairs):
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for corner, text in corner_logs(pairs):
+        low, high = figure(text, "f_162_khz"), figure(text, "f_198_khz")
+        mean = (low + high) / 2
+        ax.plot([1.62, 1.98], [(low / mean - 1) * 1e6, (high / mean - 1) * 1e6], "o-",
+                label=f"{corner}: {mean:.2f} kHz, {figure(text, 'line_ppm_v'):.0f} ppm/V")
+    ax.set_xlabel("VDD (V)")
+    ax.set_ylabel("low-range F from its mean (ppm)")
+    ax.legend(fontsize=7)
+    ax.set_title("Supply, default codes, extracted core (line bench)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
 def main(argv):
-    if len(argv) != 3 or argv[0] not in ("ring", "startup"):
+    plots = {"ring": plot_ring, "startup": plot_startup}
+    if len(argv) >= 2 and argv[0] in ("trim", "supply"):
+        try:
+            (plot_trim if argv[0] == "trim" else plot_supply)(argv[1], argv[2:])
+        except (OSError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {argv[1]}")
+        return 0
+    if len(argv) != 3 or argv[0] not in plots:
         print(__doc__, file=sys.stderr)
         return 1
     try:
-        (plot_ring if argv[0] == "ring" else plot_startup)(argv[1], argv[2])
+        plots[argv[0]](argv[1], argv[2])
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -2,23 +2,16 @@
 
 DRATO is a trimmed nanowatt frequency reference for SKY130. It gives a 32 kHz or 128 kHz clock on a 1.8 V
 CMOS output from a 1.62 to 1.98 V supply, over 0 to 70 C, and is meant as the always-on wake-up and
-timestamp clock of a sensor chip. The frequency follows F = (1 - Vos/VRING) / (R Ceq), eq. 7 of "A 400 fJ
-Per-Cycle Frequency Reference for Internet of Things" (section III): a res_xhigh_po string R, the ring's
-charge per cycle Ceq, and a structural, PTAT offset Vos of the OTA that holds the ring's supply VRING at
-the string's voltage. The temperature code TC sets Vos and cancels the resistor's coefficient, and the
-frequency code FT sets R.
+timestamp clock of a sensor chip. You drop it in as an analog hard block with static code pins, and you
+trim each part once in production with the calibration controller `drato_cal`, whose SystemVerilog is
+delivered with it. For chip-level simulation you use the real-number model `drato_model`, whose
+parameters are made from block simulations of the circuit at your corner.
 
-The TC array is binary-weighted on both sides of the OTA's input pair: each TC bit switches 2^k units
-onto the VRING side and the same number off the VRES side, over a base of 6 units a side, so
-Vos = n UT ln(3 x 36 x (6 + TC) / (37 - TC)). Because both sides move, the codes reach 103 to 240 mV at tt
-around the same centre as a one-sided array, in steps of 3.4 mV at mid codes to 5.5 mV at codes 3 and 28
-(offset bench, schematic, commit 4affaee). The base is small so that every process corner finds a code:
-the corners need 118 to 241 mV at 27 C; the price is steps above the 3 mV that the slope would want.
-
-This is a first cut. Every figure below comes from simulation: the drawn core (mirror, OTA, TC array and
-decode) as its extraction with each group's fingers merged, the other blocks as schematic netlists with
-estimated wire loads, at the run named beside it. The production trim procedure is preliminary until the
-calibration controller exists.
+The frequency follows F = (1 - Vos/VRING) / (R Ceq), eq. 7 of "A 400 fJ Per-Cycle Frequency Reference for
+Internet of Things" (section III). A PMOS mirror forces one current into a res_xhigh_po string R and into
+the supply VRING of a five-stage current-starved ring whose charge per cycle is Ceq VRING. An OTA holds
+VRING at the string's voltage plus a structural offset Vos of its input pair. The temperature code TC sets
+Vos and cancels the resistor's coefficient, and the frequency code FT sets R.
 
 ## Pins
 
@@ -31,52 +24,139 @@ calibration controller exists.
 | FT5..FT0 | input, 1.8 V CMOS, MSB first | frequency code, 0 to 63, default 25; FT4..FT0 are the 5-bit fine trim |
 | CLK | output, 1.8 V | the clock; drives one flip-flop clock pin and 20 fF of wire |
 
-Code pins are static. A change of RANGE or FT settles within about 0.5 ms (tt); the clock runs on
-through it.
+The code pins are static inputs. A higher FT puts more of the string in and lowers the frequency by about
+1.75% of R per LSB, over a span of 2.10 from FT 0 to FT 63. A higher TC raises Vos, which lowers the
+frequency by about one FT LSB per code and tilts its temperature slope. A change of RANGE or of a code
+settles within about 0.5 ms at tt, and the clock runs on through it.
 
-## Characteristics at tt, 27 C, 1.8 V, default codes
+## Operating conditions
 
-Every figure is from the clean-clone `.ci/run` of commit 26e15ff (`signoff run signoff/drato.toml`; the
-drawn core as its merged extraction, the other blocks as schematic netlists), except where a row names
-another run.
-
-| quantity | value |
+| quantity | range |
 |---|---|
-| low-range frequency | 32.82 kHz |
-| high-range frequency | 130.4 kHz |
-| high-to-low ratio | 3.972 (3.959 to 4.008 over the three corners) |
-| start-up to 1% of the final period, from the ramp's start | 0.56 ms from a 10 us ramp, 1.40 ms from a 1 ms ramp (at most 1.76 ms over the corners) |
-| total power, high range | 315.5 nW (285.9 nW core and ring, 29.6 nW level shifter) |
-| line sensitivity, low range, 1.62 to 1.98 V | 979 ppm/V (4306 ppm/V at ss_cold; limit 5000 ppm/V) |
-| period overshoot after a one-LSB FT step | 0.2% low range, 2.9% high range (at most 4.1% over the corners) |
-| restart after the branch current is forced to zero for 0.3 ms | 0.36 ms (0.32 to 0.48 ms over the three corners) |
-| FT step | 1.75% of R at FT = 0 (R at FT 0 is 27.0 MOhm, R(63)/R(0) = 2.10; string netlist, `tests/test_drift.py`) |
-| TC step over codes 3 to 28 | 3.42 to 5.45 mV of Vos; codes 0 to 31 span 103 to 240 mV (offset bench, commit 4affaee) |
-| high range tap | R/4.06 at every FT code (tap bench: 4.056 to 4.060 at tt), which centres the range ratio on 4 |
+| supply VDD | 1.62 to 1.98 V |
+| temperature | 0 to 70 C |
+| CLK load | one flip-flop clock pin and 20 fF |
+| code inputs | static, driven from VDD-referred CMOS |
+| reference clock for calibration | 1 MHz (the controller's counts scale with it) |
 
-The corner figures and the rows that are not met yet are in the README's table of results and in
-`signoff/pending`. The drift after trim is not yet within the specification's 150 ppm/C
-(`docs/failures.md`).
+## Characteristics
 
-## Production trim (preliminary)
+<!-- results: generated by tools/table.py from signoff's table.md; do not edit -->
+<!-- results end -->
 
-Both codes are set at test, low range, at the test temperature, with the part's clock counted against
-the tester's reference clock.
+Each row names its view in its text. "Transistors" means the whole circuit in ngspice with the drawn core
+(mirror, OTA, TC array) as its extraction, each group's fingers merged, and the other blocks as schematic
+netlists with estimated wire loads. "Schematic" means a block bench on the schematic netlists. "Model"
+means `drato_model` on parameters from block runs at that corner. The drift row runs on the extracted core
+with the resistor's temperature coefficient restored.
 
-1. Apply TC = 16 and FT = 25, power up, and wait 5 ms.
-2. Set FT by a successive approximation from FT5 down to FT0, waiting 1 ms after each change before
-   counting, then keep the nearer of the last two codes to 32 kHz.
-3. Choose TC from the frequency at two temperatures (the lot's characterisation gives the code), then
-   repeat step 2, since a new TC moves the frequency.
-4. Store both codes. The high range needs no trim of its own.
+Drift after trim is not yet within the specification's 150 ppm/C, and it is listed as unmet in the
+project's pending list with its best figures. The high range needs no trim of its own: the string's tap is
+at R/4.06 at every FT code, which centres the range ratio on 4.
 
-The order of step 3 follows from a case of the design review (S-1 in `docs/design_review.rst`): a code
-chosen before the frequency trim tilts the compensation once FT moves the current.
+## Curves
 
-## Plots
+![Low-range frequency over temperature after trim at each corner](plots/trim_temperature.png)
 
-The ring plot is of the ring of commit cf9bc22 at tt (ring bench, `signoff sim ... ring --corner tt`, schematic); the start-up plot is the osc bench's 1 ms-ramp run at tt of the clean-clone `.ci/run` of commit 26e15ff (merged extraction of the drawn core). Both are drawn by tools/plots.py.
+![Low-range frequency at 1.62 and 1.98 V at each corner, default codes](plots/supply.png)
+
+![Start-up from a 1 ms supply ramp, RANGE switched up at 3.5 ms and back at 4.1 ms](plots/startup_tt.png)
 
 ![Ring alone: frequency and charge per cycle over VRING](plots/ring_f_vring.png)
 
-![Start-up from a 1 ms supply ramp, RANGE switched up at 3.5 ms and back at 4.1 ms](plots/startup_tt.png)
+## Production trim
+
+You trim both codes in the low range with the part's CLK counted against the tester's 1 MHz reference by
+`drato_cal`. A count is the number of reference periods in 64 periods of CLK, so 32 kHz is a count of 2000,
+and one count is 0.05%. Each measurement waits the controller's settle interval (2000 reference cycles, 2 ms)
+after every code change and then counts for 64 CLK periods (2 ms at 32 kHz), so one measurement takes
+about 4 ms. Set RANGE to 0 and apply the default codes TC 16 and FT 25 at power-up.
+
+1. At the test temperature, start a search with `target` = 2000. The controller sets FT by successive
+   approximation from FT5 down and then keeps the nearer of the last code and its neighbour. This takes
+   seven measurements, about 30 ms.
+2. Choose TC from the frequency at 0 C and 70 C. At each temperature, and at the FT of step 1, measure the
+   count at TC 8 and TC 23 in measure mode and form D = F(0 C) - F(70 C) = 64 MHz x (1/count(0 C) -
+   1/count(70 C)). The code where D crosses zero, by linear interpolation between the two probes, is then
+   measured too with its neighbour towards the crossing, and you keep the code with the smaller |D|. That
+   is four codes at two temperatures, eight measurements, about 35 ms beside the two temperature soaks.
+3. Back at the test temperature, search FT again (step 1), since TC moves the frequency by about one FT LSB
+   a code.
+4. At the final FT, compare |D| at the chosen TC with its two neighbours (their counts at 0 and 70 C). If a
+   neighbour is nearer zero, take it and search FT once more. One FT LSB moves D by only about 20 Hz, so this
+   settles in one pass.
+5. Store both codes in the chip's trim register.
+
+A search that ends with `err_range` set has no code within reach of the target: the part's frequency is
+beyond the FT span at that TC. A run that ends with `err_timeout` set saw CLK or the reference stop.
+
+The calibration bench of the project runs exactly this sequence (`rtl/tb_drato_trim.sv`) on the model at
+each corner, and confirms the final codes on transistors at tt. At the crossing ff, 70 C, 1.62 V with
+high R and C, which the three corners do not hold, the default codes give 19.7 kHz and the trim does not
+reach 32 kHz (see the README's notes on crossings).
+
+## Calibration controller (drato_cal)
+
+`rtl/drato_cal.sv` is synthesisable SystemVerilog. It runs on the tester's reference clock, and brings
+CLK in through a two-flop synchroniser.
+
+| port | direction | function |
+|---|---|---|
+| clk_ref | in | reference clock, 1 MHz default |
+| rst_n | in | asynchronous reset, active low; its release is synchronised in each clock domain |
+| osc_clk | in | DRATO's CLK |
+| start | in | a rising edge starts a search (measure = 0) or one measurement (measure = 1) |
+| measure | in | selects measure mode |
+| ft_in[5:0] | in | the code that measure mode applies |
+| target[15:0] | in | wanted count, reference periods in 64 CLK periods (2000 for 32 kHz at 1 MHz) |
+| ft[5:0] | out | FT code to DRATO, 25 from reset |
+| count[15:0] | out | last count; after a search, the final code's |
+| busy | out | a run is in progress |
+| done | out | held from the end of a run to the next start |
+| err_timeout | out | CLK or the reference stopped during a run |
+| err_range | out | the search ended at FT 0 still slow, or at FT 63 still fast |
+
+| parameter | default | meaning |
+|---|---|---|
+| PERIODS | 64 | CLK periods in one count |
+| SETTLE_CYCLES | 2000 | reference cycles from a code change to counting |
+| TIMEOUT_CYCLES | 16000 | reference cycles to the window's opening edge or within it before err_timeout |
+
+The first CLK edge after the settle interval only opens the window. The counter saturates, and a window
+that reaches TIMEOUT_CYCLES ends the run with err_timeout (CLK below about 4 kHz). A small watchdog
+clocked by CLK asks the reference domain for an answer every few CLK periods and raises err_timeout if
+none comes while a run is in progress, so a stopped reference is flagged too. A new start clears both flags.
+
+The controller closes through the stock OpenROAD flow on sky130hd (`make flow`) with clk_ref constrained
+at 20 ns, 5% derate and the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners; the routing and
+slack rows in the table above give its figures.
+
+## Real-number model (drato_model)
+
+`model/drato_model.sv` models the whole IP for chip-level simulation:
+
+    module drato_model #(parameter string PARAMS = "drato_model.params")
+      (input logic RANGE, input logic [4:0] TC, input logic [5:0] FT, input real VDD, input real TEMP,
+       output logic CLK);
+
+It solves the loop of eq. 7 at its inputs: the ring's current I(VRING, T) equals the string's current
+(VRING - Vos)/R, and F = (1 - Vos/VRING)/(R Ceq). R(FT, RANGE, T) is the string's fixed part and the
+segments that FT puts in, each with its own tc1 and tc2 (they carry the switches and their leakage as
+measured). Vos(TC, T) is the offset at every code at 0, 27 and 70 C, with a range term and a supply term.
+The ring's current and Ceq are taken at three VRING points near each range's frequency at 0, 27 and
+70 C. After any change of an input, F moves to its new value with the loop's time constant, and CLK is held
+low while VDD is below 1.5 V. The model is noiseless and has no jitter; its start-up is a settling from
+half the final frequency, not the circuit's start-up.
+
+The parameter file is made for one corner by `tools/model_params.py` from block simulations of the
+circuit: the ring alone, the OTA's offset bench, the string at its segment codes and the loop's settling
+after an FT step. `make model` runs them at tt and compares the model with the whole circuit; the file is
+`build/signoff/drato.sim.model/spec/model/tt/drato_model.params`, and you pass it as `+drato_params=FILE`
+or as the PARAMS parameter. `model/tb_drato_model.sv` shows its use. The model agrees with the whole
+circuit within the model_agreement row of the table above at every corner, at the default codes in both
+ranges.
+
+## Noise
+
+No jitter or phase-noise figure is given. ngspice has no periodic noise analysis, and no estimate from
+.noise has been made for this clocked circuit.

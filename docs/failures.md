@@ -663,3 +663,30 @@ ln(I1) for the printed gm/Id failed, which took the whole print, the row's figur
 (0.0315% for that sample) does not use gm/Id. Fix: gm/Id from ln(|I1|) (`benches/mirror.sp`); the 50 samples
 give 0.0671% at 3 sigma and gm/Id 17.1 and 17.0 /V at 10 and 40 nA (`signoff sim signoff/drato.toml mirror
 --corner tt --samples 50`).
+
+## Model's block run: the ring's nearest points lay a fraction of a mV apart
+The model takes the ring's current and Ceq at three VRING points near each range's frequency. Chosen as the
+three points nearest the target, the high range's came from the search's last steps, 0.646566, 0.646763 and
+0.646771 V at tt, 27 C, and the slope of ln I between two of them is the measurement's noise. Fix:
+`tools/model_params.py` takes the point nearest the target and the nearest ones at least 5 mV below and
+above it; where one side has none, the other side's point gives the line and their midpoint stands in as
+the third (`tests/test_model.py`).
+
+## Model's block run: the ring search's expected measure failure voided the run
+At 0 C the ring search's first point can be too slow for its window, and ngspice then prints "Error:
+measure tb ... out of interval" before the deck moves the point up; the ring bench lists ta and tb as
+may_fail for that reason. The block runner read the line as a failed simulation. Fix: the runner ignores
+failed measures of the names a deck is known to retry (ta, tb for the ring) and fails on any other error.
+
+## Model bench: the high range from a supply ramp took minutes of CPU a millisecond
+The transistor run of the high range started from its own supply ramp and had not passed 2 ms after 7
+minutes of CPU at tt, since every high-range millisecond holds four times the edges. Fix: the high range
+resumes from the low range's settled state (RANGE switched at its start), judged by two 20-period windows
+that agree within 100 ppm, and looks every 12.5 us from 0.25 ms on (`tools/drift.py`, `simulate`).
+
+## Model: inputs set only at time zero could leave CLK stopped
+The model recomputed its working point on a change of RANGE, TC, FT, VDD or TEMP, and waited for its
+parameters there. An input set only at time zero could pass before the wait began, and CLK then never
+started. A parameter file short of a table line also read that line as zero. Fix: the parameters' loading
+is in the sensitivity list, and the reader counts every ring, segment, offset and scalar line and stops
+with an error when one is missing (`tests/test_model.py`).
