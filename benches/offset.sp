@@ -72,6 +72,21 @@ let vos_loop_mv = (vring_op - vres_op)*1000
 meas tran vres_25 find v(vres) at=2.5m
 meas tran vring_25 find v(vring) at=2.5m
 let drift_mv = (abs(vres_op - vres_25) + abs(vring_op - vring_25))*1000
+* a slow loop runs again for 10 ms, judged over its last 0.5 ms the same way: at ff, 70 C, 1.62 V with high
+* R and C (about 19.7 kHz, the least current) the working point still moved 2.0 mV over 2.5-3 ms, and
+* 0.00003 mV over 8.5-9 ms of a 9 ms run
+if drift_mv ge 0.5
+  tran 2u 10m 0 20u
+  let n = length(time)
+  let vres_op = v(vres)[n-1]
+  let vring_op = v(vring)[n-1]
+  let vsg_op = v(vdd)[n-1] - v(pg)[n-1]
+  let o1_op = v(o1)[n-1]
+  let vos_loop_mv = (vring_op - vres_op)*1000
+  meas tran vres_25 find v(vres) at=9.5m
+  meas tran vring_25 find v(vring) at=9.5m
+  let drift_mv = (abs(vres_op - vres_25) + abs(vring_op - vring_25))*1000
+end
 let loop_ok = (vres_op gt 0.1)*(vres_op lt 1)*(vring_op gt 0.2)*(vring_op lt 1)*(drift_mv lt 0.5)
 print vres_op vring_op vsg_op o1_op vos_loop_mv drift_mv
 let vsup = v(vdd)[n-1]

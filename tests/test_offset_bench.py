@@ -58,3 +58,27 @@ def test_no_crossing_fails_by_name(tmp_path):
     found, log = run(tmp_path, gain=0)
     assert "code_margin" not in found and "vos_mv" not in found
     assert re.search(r"meas dc code_margin .* failed!", log)
+
+
+def test_slow_loop_runs_again(tmp_path):
+    # 20 mV decaying with 1 ms moves 0.65 mV over 2.5-3 ms: the bench runs the loop again for 10 ms and
+    # takes its working point there, 0.001 mV from the settled one
+    found, log = run(tmp_path, slow=0.02, tau="1m")
+    assert len(re.findall(r"^vring_25\s+=", log, re.M)) == 2, log[-2000:]
+    assert found["drift_mv"] < 0.01
+    assert found["vring_op"] == pytest.approx(0.33 + 0.165 + 0.036 * math.log(31 / 30), abs=1e-4)
+    c = expected_code(X_DESIGN * found["vring_op"], 0.036, 0.165)
+    assert found["code_at_design"] == pytest.approx(c, abs=0.02)
+
+
+def test_settled_loop_runs_once(tmp_path):
+    found, log = run(tmp_path)
+    assert len(re.findall(r"^vring_25\s+=", log, re.M)) == 1, log[-2000:]
+
+
+def test_loop_still_moving_fails_by_name(tmp_path):
+    # 200 mV decaying with 5 ms still moves 2.9 mV over 9.5-10 ms
+    found, log = run(tmp_path, slow=0.2, tau="5m")
+    assert found["drift_mv"] > 0.5
+    assert "code_margin" not in found
+    assert re.search(r"meas dc code_margin .* failed!", log)

@@ -1,7 +1,8 @@
 * Stand-ins for the offset bench's test: a kit inverter and NMOS, a string, a start-up and a core with a
 * known offset law (read first, they hide the real cells). VOS0 and NUT set the two-sided array's law
-* Vos(code) = NUT*ln((15 + code)/(46 - code)) + VOS0; GAIN = 0 removes every crossing.
-.param nut=0.036 vos0=0.165 gain=1
+* Vos(code) = NUT*ln((15 + code)/(46 - code)) + VOS0; GAIN = 0 removes every crossing. SLOW adds a tail
+* of SLOW volts decaying with TAU to VRING's working point, a loop that settles late.
+.param nut=0.036 vos0=0.165 gain=1 slow=0 tau=1m
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 by Y VGND v = {v(VPWR)*(1 - u(v(A) - v(VPWR)/2))}
 .ends sky130_fd_sc_hd__inv_1
@@ -9,7 +10,11 @@ by Y VGND v = {v(VPWR)*(1 - u(v(A) - v(VPWR)/2))}
 rds d s 1g
 .ends sky130_fd_pr__nfet_01v8
 .subckt drato_res VDD VSS VRES RANGE FT5 FT4 FT3 FT2 FT1 FT0
-rs VRES VSS 40meg
+* 40 MOhm in four parts, with the inner nodes that the bench's .nodeset names
+rs1 VRES uf 4meg
+rs2 uf tap 6meg
+rs3 tap lf 10meg
+rs4 lf VSS 20meg
 .ends drato_res
 .subckt drato_start VDD VSS PG
 rk PG VSS 1g
@@ -19,7 +24,7 @@ rk PG VSS 1g
 * is zero at the default code 16, as in a settled loop
 vr r 0 0.33
 rr r VRES 1k
-vf f 0 {0.33 + vos0 + nut*ln(31/30)}
+bf f 0 v = {0.33 + vos0 + nut*ln(31/30)} + {slow}*exp(-time/{tau})
 rf f VRING 1k
 vp p 0 0.9
 rp p PG 1k

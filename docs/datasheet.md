@@ -87,13 +87,18 @@ about 4 ms. Set RANGE to 0 and apply the default codes TC 16 and FT 25 at power-
    settles in one pass.
 5. Store both codes in the chip's trim register.
 
+In all this is 28 measurements (six in step 4: three codes at two temperatures), or 35 when step 4 moves
+TC: about 115 to 140 ms of counting and settling, beside the soaks at 0 C and 70 C that steps 2 and 4 need.
+
 A search that ends with `err_range` set has no code within reach of the target: the part's frequency is
 beyond the FT span at that TC. A run that ends with `err_timeout` set saw CLK or the reference stop.
 
 The calibration bench of the project runs exactly this sequence (`rtl/tb_drato_trim.sv`) on the model at
 each corner, and confirms the final codes on transistors at tt. At the crossing ff, 70 C, 1.62 V with
-high R and C, which the three corners do not hold, the default codes give 19.7 kHz and the trim does not
-reach 32 kHz (see the README's notes on crossings).
+high R and C, which the three corners do not hold, the default codes give 22.3 kHz on transistors, and the
+same sequence ends at TC 10, FT 7 with 32.22 kHz on transistors (0.70% from 32 kHz): the trim ranges reach
+32 kHz there with both codes clear of their ends (a scratch `[[corner]]` through the cal and model benches,
+outside CI, merged extraction of the drawn core; `docs/failures.md`, crossings).
 
 ## Calibration controller (drato_cal)
 

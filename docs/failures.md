@@ -333,6 +333,15 @@ stop was not isolated. The offset bench was not rerun.
 At ss, 27 C, 1.62 V with low R and C the low range runs at 46.19 kHz, above the 45 kHz that the
 function_corners row allows at the specification's corners; that crossing is none of them.
 
+Calibration at ff, 70 C, 1.62 V with high R and C, on commit 413a1be with the offset bench's second loop
+run (`signoff sim` of a scratch copy with the crossing as a `[[corner]]`, the drawn core's merged
+extraction, outside CI). The model bench there: 22.31 kHz at the default codes on transistors (the osc
+bench's 19.69 kHz above came before the string's span was widened), the model 0.556% under it in the low
+range and 0.986% under it in the high range. The cal bench, with its transistor run moved to the crossing:
+the controller's search on the model ends at TC 10, FT 7, 32.19 kHz (0.59%), and those codes give 32.22
+kHz on transistors (0.70% from 32 kHz; the model 0.10% under it). The trim ranges reach 32 kHz there, with
+FT 7 of 63 and TC 10 of 31, so neither code is near its end.
+
 ## Ring attempt 2: leakage and buffer charge removed, VRING's slope worse
 Cause of attempt 1's bowed and corner-dependent charge per cycle, found with split VRING feeds on a
 scratch copy of the ring bench's circuit (schematic, low range, VRING held at the 32 kHz value, six
@@ -690,3 +699,20 @@ parameters there. An input set only at time zero could pass before the wait bega
 started. A parameter file short of a table line also read that line as zero. Fix: the parameters' loading
 is in the sensitivity list, and the reader counts every ring, segment, offset and scalar line and stops
 with an error when one is missing (`tests/test_model.py`).
+
+## Model's block run: the offset bench's servo at ss, 70 C had not settled within a code
+The model needs the offset at 0, 27 and 70 C at every corner, so at ss_cold it runs the offset bench at
+70 C, a temperature the corner's own rows never see. There the servo's last swing over a code's final
+100 us was 27.9 uV, over the bench's 20 uV check, and the block run failed (`signoff sim
+signoff/drato.toml model --corner ss_cold`). Fix: the model's offset runs give each code 750 us in place of
+500 us (`tools/model_params.py`, OFFSET_SLOW); the offset bench's own rows keep 500 us. The same run then
+passed: model_agreement 0.758% at ss_cold (the high range; the low range 0.076%), commit 413a1be.
+
+## Offset bench: the loop's working point at ff, 70 C, 1.62 V, high R and C moved 2 mV in its last 0.5 ms
+At that crossing, the least current of all (about 19.7 kHz at the default codes), the loop with the
+diode stand-in for the ring was still moving 2.0 mV over 2.5-3 ms, so the deck failed by name and the
+calibration bench's block runs stopped there (`signoff sim` of a scratch copy with the crossing as a
+`[[corner]]`, `cal --corner ff_hot_lowv_rchigh`). A 9 ms run of the same deck moved 0.00003 mV over its
+last 0.5 ms: a slow tail, not a limit cycle. Fix: where the 3 ms run has moved 0.5 mV or more, the deck
+runs the loop again for 10 ms and judges its last 0.5 ms the same way (`benches/offset.sp`); the
+specification's corners settle within 3 ms and do not take the second run.

@@ -11,17 +11,17 @@ a line says otherwise, and name the command that made them.
 | DR-1 drift from eq. 7, not R alone | `make ring` (ring alone); drift row (`signoff run`) | VRING for 32 kHz: 0.543, 0.502, 0.440 V at 0, 27, 70 C (-1.47 mV/K, three times the plan's slope); eq. 7 best box about 190 ppm/C (model of eq. 7 with the ring's figures); drift row: see the README's table | open: the drift row misses 150 ppm/C, see `docs/failures.md` |
 | DR-2 ratio with temperature | range_ratio row at every corner; tap_ratio row | range ratio 3.972 at tt, 3.959 at ss_cold (3.978 at 27 C), 4.008 at ff_hot (3.963 at 27 C), with the string's tap at R/4.06 (clean-clone `.ci/run` of commit 83651fd, osc bench, merged extraction of the drawn core); string ratio 4.051 to 4.060 over all 64 FT codes at the three corners (tap_ratio row, same run). Earlier: 4.061, 4.015, 4.365 (first cut) | met at the three corners; the ratio at 0 and 70 C at tt alone is not run |
 | DR-3 reach of the one-sided array | drift row (chosen code, fails at code 0 or 31); trim_coverage row | 50 mismatch samples at tt: Vos at code 10 from 80.8 to 88.9 mV, worst margin 8.47 codes (clean-clone `signoff run`, offset bench); drift probes: code near 12 at tt, above 31 at ss_cold, 0 at ff_hot | trim coverage met; the reach across corners is not (`docs/failures.md`, drift attempt 2) |
-| DR-4 FT reach | function_corners row; FT step at each corner's code | FT LSB 1.75% of R at FT = 0, span R(63)/R(0) = 2.10 (string netlist; `tests/test_drift.py`); the drift bench trims every corner within 0.22% of 32 kHz: FT 27 at tt, FT 2 at ss_cold, FT 62 at ff_hot (clean-clone `.ci/run` of commit 83651fd); the first string (LSB 1.5%, span 1.94) railed at FT 63 at ff_hot, 3.7% high | met for the three corners in the drift bench; the calibration rows are not built yet |
+| DR-4 FT reach | function_corners row; FT step at each corner's code | FT LSB 1.75% of R at FT = 0, span R(63)/R(0) = 2.10 (string netlist; `tests/test_drift.py`); the drift bench trims every corner within 0.22% of 32 kHz: FT 27 at tt, FT 2 at ss_cold, FT 62 at ff_hot (clean-clone `.ci/run` of commit 83651fd); the first string (LSB 1.5%, span 1.94) railed at FT 63 at ff_hot, 3.7% high ; the controller's search on the model ends within 0.60% at the three corners, at FT 27, 2 and 59 (calibration row, `signoff sim signoff/drato.toml cal --corner X`, commit 413a1be) | met for the three corners in the drift and calibration benches |
 | DR-5 body effect on Vos | line_sensitivity row | 979, 4306 and 670 ppm/V at tt, ss_cold and ff_hot (clean-clone `.ci/run` of commit 83651fd, line bench, merged extraction) | met |
 | DR-6 level-shifter charge and current | `make lsbench`; power row prints the level shifter apart | VRING charge 1.7953 fF at 1.62 V and 1.7957 fF at 1.98 V (0.0003 fF of change); level shifter 18.2 nW of 168.9 nW in the high range (`signoff sim ... power --corner tt`) | met at tt |
 | DR-7 start-up on a RANGE switch | `make loopopen` (loop broken at PG); osc bench settling after each RANGE edge | settling 0.36 ms up, 0.52 ms down (`signoff sim ... osc --corner tt`) | the start cell does not fire on a RANGE switch; the open-loop run (`make loopopen`, tt) finds the restoring crossing in each range and a second one at a few pA, the zero-current state that the precharge leaves (`docs/failures.md`) |
 | DR-8 off-switch leakage | leak_off row (`benches/leak.sp`: every FT code, both ranges, VRES 0.15-0.45 V) | worst off switch 0.0285 % of the branch current at ff_hot (range stack, low range, FT 63, VRES 0.15 V), 0.0105 % at tt, 0.0121 % at ss_cold; all leakage added, an upper bound on R's shortening, 0.153 % at ff_hot, about half of it the simulator's gmin (`signoff sim signoff/drato.toml leak --corner X`, schematic, commit 90487a3) | met |
-| DR-9 calibration sequences | logic bench | none yet | not built yet (pending `controller`) |
+| DR-9 calibration sequences | logic_bench row (`rtl/tb_drato_cal.sv` around the model at tt: settle interval after reset and after every code change, first edge discarded with clocks of known period, measure mode, nearest code for four targets that end the SAR on odd and even codes, unreachable targets on both sides with err_range, CLK stopped and reference stopped with err_timeout, a new start clearing both flags); logic_reset row (`rtl/tb_drato_cal_reset.sv`: every output known after reset); the model carries the loop's settling (`benches/settle.sp`'s time constant) | 0 failed checks and 0 unknown outputs (`signoff sim signoff/drato.toml rtl`); the planted fault `tests/faults/rtl_opening_edge_counted.patch` (the opening edge counted) gives 181 failed checks | met |
 | DR-10 ring operating point derived | `make ring` | 32.4 kHz at tt with R = 49.7 MOhm at FT 25, derived from the ring's charge per cycle 0.52 pF at 0.5 V | answered |
-| DR-11 calibration on transistors | calibration_transistors row | none yet | not built yet |
+| DR-11 calibration on transistors | calibration_transistors row, with the model's error at that code printed beside it (`tools/cal.py`) | at tt the search ends at TC 17, FT 27: 31.808 kHz on the model, 31.931 kHz on transistors (0.217% from 32 kHz); the model's error at that code -0.38% (`signoff sim signoff/drato.toml cal --corner tt`, merged extraction of the drawn core, commit 413a1be); the model at the default codes: -0.338% (low range) and +0.153% (high) at tt, +0.076% and +0.758% at ss_cold, -0.567% and -0.407% at ff_hot (`signoff sim ... model --corner X`) | row met; the model's error at the code, 0.38%, is over the 0.2% budget (pending `model-at-code`) |
 | DR-12 CI time | CI log prints each configuration's time | whole-circuit transients cost 2 to 4 CPU minutes a simulated ms in the low range and about four times that in the high range; a clean-clone run with the longer timelines of an earlier commit had not finished after 60 minutes, so the timelines were shortened; clean-clone `.ci/run` of commit 26e15ff: 47 minutes (see R-8) | open: within the 60-minute bound, over the 30-minute aim |
 | DR-13 resistor coefficient | `tests/test_xhigh_tc.py` | R at 0, 27, 70 C at typical, high and low passives within 0.1% of the kit's tc1, tc2; a mismatch sample differs by -0.58% | met |
-| S-1 trim order | drift row (`tools/drift.py`: FT, TC, FT), calibration rows | first cut at tt: FT 25 to 27 from the first point, TC 12, FT back to 25 (`signoff sim ... drift --corner tt`, scratch copy) | built in the drift bench; the calibration rows are not built yet |
+| S-1 trim order | drift row (`tools/drift.py`: FT, TC, FT), calibration row (`rtl/tb_drato_trim.sv`: FT, TC from D = F(0) - F(70) at TC 8 and 23, the interpolated code and its neighbour, FT, TC and its neighbours at the final FT, FT once more if the code moved) | calibration on the model: TC 17, FT 27 at tt (0.60% from 32 kHz), TC 31, FT 2 at ss_cold (0.22%), TC 4, FT 59 at ff_hot (0.36%) (`signoff sim signoff/drato.toml cal --corner X`, merged extraction); the drift bench's first cut at tt: FT 25 to 27, TC 12, FT back to 25 | built in both benches; the drift bench does not yet check TC's neighbours at the final FT |
 | S-2 tap at every FT code | tap_ratio row at every corner | the tap at R/4.06 (range ratio attempt 3): 4.056 to 4.060 over 64 codes at tt, 4.051 to 4.059 at ss_cold, 4.056 to 4.059 at ff_hot (`signoff sim ... tap --corner X --schematic`, commit be2b652 and its parent); before, at R/4: 3.996 to 3.998 at tt | met |
 | R-1 drift bounded by curvature | `tools/eq7.py` (design calculation from block runs); ring bench; drift row | first cut at tt: eq. 7 with the ring at five temperatures and Vos from offset runs at 0, 27 and 70 C gives a best box of 219 ppm/C at code 10; the whole circuit gives 235 ppm/C at code 12 (settled drift bench): 16 ppm/C apart, inside the 30 ppm/C the calculation must hold before it is trusted. With Vos taken as PTAT from 27 C alone it gives 196 ppm/C (39 apart), so the calculation takes Vos at three temperatures; redesign at each corner (ring bench per corner, offset at 0, 27, 70 C; schematic): tt 324 ppm/C at code 16 against the whole circuit's 310 at TC 15 (14 ppm/C apart), ss_cold rails at 31 (551), ff_hot rails at 0 (2771); with ring attempt 2: tt 222 at code 18 (continuous code 160), ss_cold 272 (continuous 158), ff_hot 319 at code 2 (docs/failures.md) | open: the calculation holds on the redesign; it predicts no code under 150 ppm/C with ring attempt 2, from VRING's fall |
 | R-2 non-MIM charge | ring bench at every corner, 0, 27, 35, 70 C, both ranges | non-MIM share 12.8-16.4% at tt, 11.3-12.4% at ss_cold, 15-33% at ff_hot (was 44% at tt); Ceq 592 fF at tt, 27 C (`signoff sim ... ring --corner X`, ring commit b43163e); ring attempt 2 (high-VT pull-ups, dead-band buffer): 11.9-12.6% at tt, 10.6-11.0% at ss_cold, 13.4-15.7% at ff_hot; Ceq bow at 35 C -0.12%, -0.01%, -0.69% (ring bench, schematic) | nearly met: 15.7% and a 0.69% bow at ff, 70 C |
