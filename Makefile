@@ -30,9 +30,9 @@ $(CORE_GDS): layout/drato_core.py cells/drato_core.spice
 # order, its capacitances), in seconds, so Magic is not run here directly
 merged: $(CORE_MERGED)
 
-$(CORE_MERGED): $(CORE_GDS) signoff/drato_core.toml tools/merge_fingers.py
+$(CORE_MERGED): $(CORE_GDS) signoff/drato_core.toml tools/merge_fingers.py cells/drato_core.spice
 	$(SIGNOFF) extract signoff/drato_core.toml drato_core
-	$(PYTHON) tools/merge_fingers.py build/extracted/drato_core.spice $@
+	$(PYTHON) tools/merge_fingers.py build/extracted/drato_core.spice $@ --schematic cells/drato_core.spice
 
 # the layout's picture for the docs (generated; commit it with its generator)
 layout-png: $(CORE_GDS)
@@ -89,7 +89,7 @@ flow:
 RUN ?= build/signoff/drato/spec
 plots:
 	$(PYTHON) tools/plots.py ring build/signoff/drato.sim.ring/spec/ring/tt/run.log docs/plots/ring_f_vring.png
-	$(PYTHON) tools/plots.py startup build/signoff/drato.sim.osc/spec/osc/tt_tramp_1m/osc.txt docs/plots/startup_tt.png
+	$(PYTHON) tools/plots.py startup $(RUN)/osc/tt/osc.txt docs/plots/startup_tt.png
 	$(PYTHON) tools/plots.py trim docs/plots/trim_temperature.png $(foreach c,tt ss_cold ff_hot,$(c)=$(RUN)/drift/$(c)/command.log)
 	$(PYTHON) tools/plots.py supply docs/plots/supply.png $(foreach c,tt ss_cold ff_hot,$(c)=$(RUN)/line/$(c)/run.log)
 

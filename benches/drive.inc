@@ -1,5 +1,22 @@
 * DRATO bench drivers, load and harness
 
+* The kit's simulator mode: every deck runs with the kit's spinit (set ngbehavior=hsa), as signoff runs
+* it. Without it ngspice picks a multi-finger device's model bin by its total w, not by w/nf: the OTA's
+* groups (nf fingers of 1 um) then read 45 mV less offset at TC 16 on either view of the core, and the
+* whole circuit 35.99 kHz and a range ratio of 3.896 at tt where it runs 32.82 kHz and 3.972
+* (docs/failures.md, review C-6). A hand run of a copy without that mode stops here by name
+.control
+if $?ngbehavior
+  strcmp hsa_diff $ngbehavior hsa
+else
+  set hsa_diff = 1
+end
+if $hsa_diff ne 0
+  echo "Error: ngspice runs without ngbehavior=hsa (the kit's spinit); see benches/drive.inc"
+  quit 1
+end
+.endc
+
 * Code pins: each pin is driven by a kit inverter on VDD whose input is the complement of its bit
 .subckt drato_codes vdd vss tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 tc=16 ft=25
 vtc4 tc4n vss {vdd*(1-floor(tc/16))}

@@ -96,6 +96,31 @@ def test_trim_order_on_a_known_oscillator(tmp_path, monkeypatch, capsys, best, s
     assert found["simulated_ms"] < 1.6 * found["runs"]
 
 
+
+@pytest.mark.parametrize("slope, best_ft, best, moves", [(40.0, 0.2, 12.3, True), (-40.0, 0.2, 12.3, True), (40.0, -0.2, 12.3, False)])
+def test_code_checked_at_the_final_ft(tmp_path, monkeypatch, capsys, slope, best_ft, best, moves):
+    print("checking that TC is checked at the final FT and FT runs again when the code moves (T-5)")
+    # a TC code moves F by one FT LSB, and the best code moves 0.2 codes an FT code: with the best code
+    # rising with FT the code chosen at the first FT is one off at the final FT; falling, it is not
+    status = fake_run(tmp_path, monkeypatch, best=best, slope=slope, curv=-0.05, best_ft=best_ft, tc_gain=0.0175)
+    out = capsys.readouterr().out
+    assert status == 0, out
+    found = figures(out)
+    best += best_ft * (found["ft_code"] - 25)
+    assert found["tc_code"] == round(best), out
+    assert ("in place of" in out) == moves
+    assert abs(found["d_final_hz"]) <= found["tc_step_hz"] / 2
+    # one TC step of D: 70 K x |slope| ppm/K of 32 kHz
+    assert found["tc_step_hz"] == pytest.approx(70 * abs(slope) * 1e-6 * 32e3, rel=0.1)
+    assert abs(found["f_trim_khz"] - 32.0) < 0.01 * 32.0
+
+
+def test_code_kept_at_the_final_ft(tmp_path, monkeypatch, capsys):
+    status = fake_run(tmp_path, monkeypatch, best=12.3, slope=40.0, curv=-0.05)
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert "TC 12 kept" in out and "in place of" not in out
+
 def test_look_times():
     print("checking the simulated times at which a point's clock is judged")
     looks = drift.look_times(0.1, 3.6)

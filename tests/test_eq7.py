@@ -169,3 +169,68 @@ def test_cli_names_an_offset_log_with_no_table(tmp_path, capsys):
     assert "no vos table" in err and "LOG@TEMP" not in err
     assert eq7.main(["--ring", str(CASES / "eq7_ring.txt"), "--offset", f"{CASES / 'eq7_offset.txt'}@warm", "--r-mohm", "50"]) == 1
     assert "LOG@TEMP" in capsys.readouterr().err
+
+
+def test_code_for_interpolates_and_refuses_a_falling_table():
+    print("checking the fractional code of a Vos in the offset table")
+    table = [0.10 + 0.004 * code for code in range(32)]
+    assert eq7.code_for(table, 0.10 + 0.004 * 12.25) == pytest.approx(12.25)
+    assert eq7.code_for(table, 0.10 - 0.004 * 2) == pytest.approx(-2.0)
+    assert eq7.code_for(table, 0.10 + 0.004 * 33) == pytest.approx(33.0)
+    with pytest.raises(Eq7Error):
+        eq7.code_for(table[::-1], 0.15)
+
+
+def ring_with(ceq_slope=0.0, temps=(0.0, 35.0, 70.0)):
+    """The fake ring's law with a charge per cycle of Ceq (1 + ceq_slope T) V."""
+    points = []
+    for temp in temps:
+        for k in range(21):
+            v = 0.40 + 0.01 * k
+            f = 32e3 * math.exp((v - 0.5) / 0.03)
+            points.append(RingPoint(temp, v, f, CEQ * (1 + ceq_slope * temp) * f * v))
+    return Ring(points)
+
+
+@pytest.mark.parametrize("bow_mv", [0.0, 1.0, -1.0])
+def test_ring_figures_of_known_working_points(bow_mv):
+    print("checking beta, the VRING bow, Ceq's slope and bow and Ceq VRING from known working points")
+    ring = ring_with(ceq_slope=2e-3)
+    volts = {t: 0.5 * (1 - 1e-3 * t) for t in (0.0, 35.0, 70.0)}
+    volts[35.0] -= bow_mv * 1e-3
+    points = [(t, ring.frequency(v, t), v) for t, v in volts.items()]
+    figures = eq7.ring_figures(ring, eq7.Prediction(0, points, 0.0, 0.0))
+    assert figures["beta_per_k"] == pytest.approx(-math.log(1 - 70e-3) / 70, rel=1e-6)
+    assert figures["vring_bow_mv"] == pytest.approx(bow_mv, abs=1e-9)
+    assert figures["ceq_slope_per_k"] == pytest.approx(math.log(1.14) / 70, rel=1e-3)
+    # Ceq linear in T: (C0 + C70)/2 = C35, no bow (the table's ln I is linear between its VRING points, so
+    # Ceq at a VRING between them is off by a few 1e-5)
+    assert figures["ceq_bow_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["ceq_vring_pc"] == pytest.approx(CEQ * 1.07 * volts[35.0] * 1e12, rel=1e-3)
+    with pytest.raises(Eq7Error):
+        eq7.ring_figures(ring, eq7.Prediction(0, points[:2], 0.0, 0.0))
+
+
+def test_offset_bend():
+    print("checking the offset's bend at 35 C against its 0-70 C line")
+    assert eq7.offset_bend_mv(eq7.Offset({0.0: 0.10, 27.0: 0.11, 70.0: 0.12})) == pytest.approx(
+        (eq7.Offset({0.0: 0.10, 27.0: 0.11, 70.0: 0.12})(35.0) - 0.11) * 1e3)
+    # straight: no bend; a parabola through 0, 35, 70 with 35 C 1 mV above the line: +1 mV
+    assert eq7.offset_bend_mv(eq7.Offset({0.0: 0.10, 35.0: 0.11, 70.0: 0.12})) == pytest.approx(0.0, abs=1e-9)
+    assert eq7.offset_bend_mv(eq7.Offset({0.0: 0.10, 35.0: 0.111, 70.0: 0.12})) == pytest.approx(1.0)
+    assert math.isnan(eq7.offset_bend_mv(eq7.Offset({27.0: 0.1})))
+
+
+def test_fractional_code_of_a_ptat_table_is_the_continuous_offset():
+    print("checking that a PTAT table's fractional code lands on the continuous PTAT offset")
+    ring = fake_ring()
+    table = [0.05 + 0.006 * code for code in range(32)]
+    codes = eq7.offsets({27.0: table})
+    vos, continuous = eq7.best_continuous(ring, 50e6, table[0], table[-1], 27.0, 2000.0)
+    c, law = eq7.best_fractional(ring, 50e6, codes, 2000.0)
+    assert c == pytest.approx(eq7.code_for(table, vos), abs=0.01)
+    assert law.drift_ppm == pytest.approx(continuous.drift_ppm, abs=0.5)
+    best, _, _ = eq7.best_code(ring, 50e6, codes, 2000.0)
+    assert abs(best.code - c) <= 0.5 + 1e-6
+    # no crossing inside the table: None
+    assert eq7.best_fractional(ring, 50e6, eq7.offsets({27.0: [0.001 * code for code in range(32)]}), 2000.0) is None

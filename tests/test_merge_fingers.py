@@ -93,3 +93,32 @@ def test_missing_file_fails(tmp_path):
     result = cli(tmp_path / "nofile.spice", tmp_path / "out.spice")
     assert result.returncode != 0
     assert "cannot read" in result.stderr
+
+
+def test_split_as_the_schematic(tmp_path):
+    print("checking that --schematic keeps the schematic's unit instances apart and its groups whole")
+    out = tmp_path / "merged.spice"
+    result = cli(CASE, out, "--schematic", CASE.parent / "merge_fingers_schematic.spice")
+    assert result.returncode == 0, result.stderr
+    mos = {k: v for k, v in devices(out.read_text()).items() if k.startswith("X")}
+    # group A stays one instance of 6 fingers; group B is two instances of nf = 1, as the schematic's
+    # units: the kit's corner shift of VT scales with 1/w of the instance
+    assert sorted(mos) == ["X0", "X6", "X7", "X8"]
+    assert mos["X0"][1]["nf"] == "6" and float(mos["X0"][1]["w"]) == 6
+    assert all(mos[n][1]["nf"] == "1" and float(mos[n][1]["w"]) == 1 for n in ("X6", "X7", "X8"))
+    # each unit keeps its own finger's junctions: X7's source side is the wider one
+    assert float(mos["X6"][1]["as"]) == pytest.approx(0.29, rel=REL)
+    assert float(mos["X7"][1]["as"]) == pytest.approx(0.58, rel=REL)
+    assert float(mos["X7"][1]["ps"]) == pytest.approx(5.16, rel=REL)
+
+
+def test_schematic_of_another_kind_keeps_groups_whole(tmp_path):
+    # a schematic whose group B has three units, not the layout's two: the group stays whole
+    sch = tmp_path / "sch.spice"
+    sch.write_text((CASE.parent / "merge_fingers_schematic.spice").read_text().replace(
+        "xc O1 DL VSS VSS", "xb_2 O1 DL VSS mcase_lu\nxc O1 DL VSS VSS"))
+    out = tmp_path / "merged.spice"
+    result = cli(CASE, out, "--schematic", sch)
+    assert result.returncode == 0, result.stderr
+    mos = {k: v for k, v in devices(out.read_text()).items() if k.startswith("X")}
+    assert sorted(mos) == ["X0", "X6", "X8"] and mos["X6"][1]["nf"] == "2"

@@ -213,3 +213,51 @@ def test_model_fails_on_a_missing_line(model_vvp, tmp_path):
 def test_model_starts_with_inputs_set_at_time_zero(model_vvp, tmp_path):
     print("checking that the clock runs when every input is set at time zero only")
     assert frequency(run_model(model_vvp, synthetic_params(), tmp_path)) > 0
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    """An ngspice on PATH that counts its calls in tmp_path/calls and runs the shell body."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir(exist_ok=True)
+    fake = bin_dir / "ngspice"
+    fake.write_text(f"#!/bin/sh\necho run >> {tmp_path / 'calls'}\n{body}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{__import__('os').environ['PATH']}")
+    return lambda: len((tmp_path / "calls").read_text().split()) if (tmp_path / "calls").exists() else 0
+
+
+def test_block_run_reused_for_the_same_inputs_only(tmp_path, monkeypatch, capsys):
+    print("checking that a block run is reused by another bench for the same deck and included text only")
+    calls = fake_ngspice(tmp_path, monkeypatch, 'echo "vres_op = 0.33"')
+    cache = tmp_path / "cache"
+    include_a, include_b = tmp_path / "a" / "cells.spice", tmp_path / "b" / "cells.spice"
+    for path, bench in ((include_a, "model"), (include_b, "cal")):
+        path.parent.mkdir()
+        path.write_text(f"* The cells of bench {bench}\nr1 a 0 1k\n")
+    deck = lambda inc: f'title\n.include "{inc}"\n.control\nrun\n.endc\n'  # noqa: E731
+    first = model_params.run_deck(tmp_path / "model", "offset_t27", deck(include_a), cache=cache)
+    assert calls() == 1 and "vres_op = 0.33" in first
+    # the other bench's folder, its own copy of the same netlist but for a comment: reused, and said so
+    second = model_params.run_deck(tmp_path / "cal", "offset_t27", deck(include_b), cache=cache)
+    assert calls() == 1 and second == first
+    assert (tmp_path / "cal" / "offset_t27" / "run.log").read_text() == first
+    assert f"reused: {tmp_path / 'model' / 'offset_t27'}" in capsys.readouterr().out
+    # a netlist that differs by one character runs again; so does a deck that differs
+    include_b.write_text("* The cells of bench cal\nr1 a 0 1.1k\n")
+    model_params.run_deck(tmp_path / "cal2", "offset_t27", deck(include_b), cache=cache)
+    assert calls() == 2
+    model_params.run_deck(tmp_path / "cal3", "offset_t27", deck(include_a) + "* one more line\n", cache=cache)
+    assert calls() == 3
+    # a missing include fails
+    with pytest.raises(ParamError):
+        model_params.run_deck(tmp_path / "cal4", "offset_t27", deck(tmp_path / "nowhere.spice"), cache=cache)
+
+
+def test_failed_block_run_is_not_kept(tmp_path, monkeypatch):
+    calls = fake_ngspice(tmp_path, monkeypatch, 'echo "Error: no such vector"')
+    (tmp_path / "c.spice").write_text("*\n")
+    deck = f'title\n.include "{tmp_path / "c.spice"}"\n'
+    for folder in ("model", "cal"):
+        with pytest.raises(ParamError):
+            model_params.run_deck(tmp_path / folder, "ring_t0", deck, cache=tmp_path / "cache")
+    assert calls() == 2

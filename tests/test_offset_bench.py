@@ -17,6 +17,8 @@ def run(tmp_path, **params):
     values = " ".join(f"{k}={v}" for k, v in params.items())
     deck = f"offset bench test\n.include {CASES}/offset_standin.spice\n.param vdd=1.8\n" + (f".param {values}\n" if values else "") + body
     (tmp_path / "t.sp").write_text(deck)
+    # the kit's simulator mode, as signoff runs it: benches/drive.inc stops a deck run without it
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     log = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300).stdout
     found = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s+=\s+(-?[\d.]+e[-+]\d+)\s*$", log, re.M)}
     return found, log

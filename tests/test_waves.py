@@ -154,6 +154,25 @@ def test_osc_range_pattern_checked(tmp_path):
     assert done.returncode == 1 and "RANGE" in done.stderr
 
 
+
+def test_osc_low_range_only_run(tmp_path):
+    # the startup row's runs keep RANGE low and end where it would rise: f_low and start_ms alone, the same
+    # as from a whole run
+    c, expected = osc_signal()
+    low = np.array([x for x in c if x <= T_UP])
+    path = write(tmp_path / "low.txt", T_UP, clock(low), control([]))
+    done = cli("osc", str(path))
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert list(got) == ["f_low_khz", "start_ms"]
+    assert got["f_low_khz"] == pytest.approx(32.0, rel=1e-5)
+    assert got["start_ms"] == pytest.approx(expected["start_ms"], abs=2e-5)
+    # RANGE held high throughout is no such run: it fails
+    t_hi, v_hi = control([])
+    path = write(tmp_path / "high.txt", T_UP, clock(low), (t_hi, v_hi + VDD))
+    done = cli("osc", str(path))
+    assert done.returncode == 1 and "RANGE" in done.stderr
+
 # Reading
 
 def test_layouts_agree():

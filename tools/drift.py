@@ -16,7 +16,9 @@ Trim order, at the trim temperature 27 C:
   2. D = F(0 C) - F(70 C) at two probe TC codes; the code where D crosses zero (search.crossing_code).
   3. The chosen code at 0, 27 and 70 C; a neighbour whose D is nearer zero by the probes' slope is
      run too, and the code with the smaller |D| is kept.
-  4. FT again from F at 27 C, with its two neighbours: the one nearest 32 kHz is the final FT.
+  4. FT again from F at 27 C, with its two neighbours: the one nearest 32 kHz is the final FT. Then TC
+     and its neighbour towards D = 0 at that FT (T-5): a neighbour nearer zero becomes the code and FT
+     runs again; the log prints D at the final pair against one TC step there.
   5. The final pair at 0, 17.5, 35, 52.5 and 70 C: the box drift.
 Prints `name = number` lines; exits 1 on any failure.
 """
@@ -256,6 +258,35 @@ def choose_ft(bench, tc, ft_guess):
     return min(points, key=lambda p: abs(p.f_hz - TARGET_HZ)).ft
 
 
+def check_tc(bench, code, ft, slope, text, passes=2):
+    """TC and its neighbour towards D = 0 at the final FT (T-5); where the neighbour's |D| is smaller it
+    becomes the code and FT runs again from its F at the trim temperature, at most `passes` times.
+    Returns (code, ft, D at the final pair, one TC step of D there); the log says whether D lies within
+    half a step."""
+    for _ in range(passes):
+        bench.stage([(code, ft, COLD), (code, ft, HOT)])
+        d_code = bench.d(code, ft)
+        step = 1 if d_code * slope < 0 else -1
+        neighbour = code + step
+        if not 0 <= neighbour <= 31:
+            print(f"TC check at FT {ft}: TC {code} is at its end, D {d_code:.1f} Hz", flush=True)
+            return code, ft, d_code, math.nan
+        bench.stage([(neighbour, ft, t) for t in (COLD, TRIM_TEMP, HOT)])
+        d_next = bench.d(neighbour, ft)
+        step_hz = abs(d_next - d_code)
+        if abs(d_next) >= abs(d_code):
+            print(f"TC check at FT {ft}: TC {code} kept, D {d_code:.1f} Hz; TC {neighbour}, D {d_next:.1f} Hz; "
+                  f"{'within' if abs(d_code) <= step_hz / 2 else 'NOT within'} half a step", flush=True)
+            return code, ft, d_code, step_hz
+        print(f"TC check at FT {ft}: TC {neighbour} in place of {code}, D {d_next:.1f} Hz against {d_code:.1f}", flush=True)
+        code = neighbour
+        ft = choose_ft(bench, code, ft_for(bench.points[(code, ft, TRIM_TEMP)].f_hz, ft, text))
+    bench.stage([(code, ft, COLD), (code, ft, HOT)])
+    d_code = bench.d(code, ft)
+    print(f"TC check: {passes} passes moved the code; TC {code}, FT {ft}, D {d_code:.1f} Hz", flush=True)
+    return code, ft, d_code, math.nan
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--tc", type=int, default=10, help="default TC code (the first run's)")
@@ -312,9 +343,11 @@ def main(argv=None):
         code = min(tried, key=lambda c: abs(d[c]))
         print(f"TC {code}: F(0) - F(70) = {d[code]:.1f} Hz", flush=True)
 
-        # FT again at the chosen TC, then the box at the final pair
+        # FT again at the chosen TC; then TC and its neighbour towards D = 0 at the final FT, and FT again
+        # if the neighbour is nearer zero (one FT LSB moves D by about 20 Hz, so this settles in a pass)
         ft_guess = ft_for(bench.points[(code, ft, TRIM_TEMP)].f_hz, ft, text)
         ft_final = choose_ft(bench, code, ft_guess)
+        code, ft_final, d_final, step_hz = check_tc(bench, code, ft_final, slope, text)
         points = bench.stage([(code, ft_final, t) for t in DRIFT_TEMPS])
     except (RunError, SearchError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -324,6 +357,8 @@ def main(argv=None):
         print(f"f_{p.temp:g}c_khz = {p.f_hz / 1e3:.6f}".replace(".5c", "p5c"))
         print(f"settle_{p.temp:g}c_ms = {p.settle_ms:.3f}".replace(".5c", "p5c"))
     print(f"f_trim_khz = {bench.points[(code, ft_final, TRIM_TEMP)].f_hz / 1e3:.6f}")
+    print(f"d_final_hz = {d_final:.1f}")
+    print(f"tc_step_hz = {step_hz:.1f}")
     print(f"tc_code = {code}")
     print(f"ft_code = {ft_final}")
     print(f"runs = {len(bench.points)}")

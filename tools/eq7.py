@@ -287,6 +287,67 @@ def best_continuous(ring, r_nom, vos_lo, vos_hi, temp_ref, sheet_ohm, steps=50, 
     return vos, predict(ring, r_for(ring, r_nom, offset, sheet_ohm, target_hz), offset, sheet_ohm, math.nan)
 
 
+def code_for(vos_table, vos):
+    """The fractional code whose Vos in vos_table (codes 0..31, rising) is vos, linear between codes and
+    extended by the end steps."""
+    if not all(b > a for a, b in zip(vos_table, vos_table[1:])):
+        raise Eq7Error("the offset table does not rise with the code")
+    last = len(vos_table) - 1
+    i = 0 if vos < vos_table[0] else min(max(c for c in range(last) if vos_table[c] <= vos), last - 1)
+    return i + (vos - vos_table[i]) / (vos_table[i + 1] - vos_table[i])
+
+
+def offset_between(codes, c):
+    """The offset at a fractional code c: each temperature's Vos linear between the two codes."""
+    i = min(max(int(math.floor(c)), 0), len(codes) - 2)
+    a, b = codes[i].by_temp, codes[i + 1].by_temp
+    return Offset({t: a[t] + (b[t] - a[t]) * (c - i) for t in a})
+
+
+def best_fractional(ring, r_nom, codes, sheet_ohm, target_hz=None, steps=40):
+    """(c, prediction) for the fractional code whose measured offset law gives F(0) = F(70); None if the
+    crossing lies outside codes 0..31."""
+    def d(c):
+        offset = offset_between(codes, c)
+        return predict(ring, r_for(ring, r_nom, offset, sheet_ohm, target_hz), offset, sheet_ohm, c, (COLD, HOT)).d_hz
+
+    try:
+        if d(0.0) * d(len(codes) - 1.0) > 0:
+            return None
+    except Eq7Error:
+        return None
+    c = bisect(d, 0.0, len(codes) - 1.0, steps)
+    offset = offset_between(codes, c)
+    return c, predict(ring, r_for(ring, r_nom, offset, sheet_ohm, target_hz), offset, sheet_ohm, c)
+
+
+def ring_figures(ring, prediction):
+    """The ring at a prediction's working points at 0, 35 and 70 C: beta = -d ln VRING/dT from 0 to 70 C,
+    VRING's bow at 35 C against the mean of 0 and 70 C (mV, positive when VRING(35) lies below), Ceq =
+    I / (F VRING), its slope d ln Ceq/dT and its bow (%), and Ceq VRING at 35 C (pC)."""
+    by_temp = {t: (f, v) for t, f, v in prediction.points}
+    if not all(t in by_temp for t in (COLD, 35.0, HOT)):
+        raise Eq7Error("the prediction lacks one of 0, 35 and 70 C")
+    ceq = {t: ring.current(v, t) / (f * v) for t, (f, v) in by_temp.items()}
+    v0, v35, v70 = (by_temp[t][1] for t in (COLD, 35.0, HOT))
+    c0, c35, c70 = (ceq[t] for t in (COLD, 35.0, HOT))
+    return {
+        "beta_per_k": -(math.log(v70) - math.log(v0)) / (HOT - COLD),
+        "vring_bow_mv": ((v0 + v70) / 2 - v35) * 1e3,
+        "ceq_slope_per_k": (math.log(c70) - math.log(c0)) / (HOT - COLD),
+        "ceq_bow_pct": ((c0 + c70) / 2 - c35) / c35 * 100,
+        "ceq_vring_pc": c35 * v35 * 1e12,
+    }
+
+
+def offset_bend_mv(offset):
+    """Vos at 35 C against the line through its 0 and 70 C values, mV (positive above the line); NaN for
+    an offset known at fewer than three temperatures."""
+    if len(offset.by_temp) < 3:
+        return math.nan
+    return (offset(35.0) - (offset(COLD) + offset(HOT)) / 2) * 1e3
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--ring", required=True, help="log of the ring-alone bench")
@@ -299,6 +360,8 @@ def main(argv=None):
     parser.add_argument("--code", type=int, help="a TC code to predict as well")
     parser.add_argument("--trim-khz", type=float,
                         help="trim R for each code so that F(27 C) is this (a continuous FT); --r-mohm starts the search")
+    parser.add_argument("--measured-ppm", type=float,
+                        help="the drift row's figure at this corner (whole circuit): the split's extraction share")
     args = parser.parse_args(argv)
     try:
         ring = read_ring(Path(args.ring).read_text())
@@ -341,6 +404,28 @@ def main(argv=None):
         else:
             vos_ideal, prediction = ideal
             print(f"continuous PTAT offset {vos_ideal * 1e3:.2f} mV at {temp_ref:g} C: drift {prediction.drift_ppm:.2f} ppm/C")
+            # the design calculation's split of the box (architecture, revision 3): the ring with a PTAT
+            # offset; the offset's own temperature law at the fractional code that cancels the slope; the
+            # whole code; the whole circuit, where its figure is given
+            needed = code_for(vos, vos_ideal)
+            print(f"needed_vos_mv = {vos_ideal * 1e3:.2f}")
+            print(f"needed_code = {needed:.2f}")
+            for name, value in ring_figures(ring, prediction).items():
+                print(f"ring_{name} = {value:.6g}")
+            print(f"split_ring_ppm_c = {prediction.drift_ppm:.2f}")
+            law = best_fractional(ring, r_nom, codes, sheet, target)
+            if law is None:
+                print("measured offset law: no fractional code between 0 and 31 gives F(0) = F(70)")
+            else:
+                c_law, law_prediction = law
+                landing = min(max(round(c_law), 0), 30)
+                print(f"law_code = {c_law:.2f}")
+                print(f"offset_bend_mv = {offset_bend_mv(offset_between(codes, c_law)):.3f}")
+                print(f"tc_step_mv = {(vos[landing + 1] - vos[landing]) * 1e3:.3f}")
+                print(f"split_bend_ppm_c = {law_prediction.drift_ppm - prediction.drift_ppm:.2f}")
+                print(f"split_step_ppm_c = {result.drift_ppm - law_prediction.drift_ppm:.2f}")
+            if args.measured_ppm is not None:
+                print(f"split_extraction_ppm_c = {args.measured_ppm - result.drift_ppm:.2f}")
     except (OSError, Eq7Error) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -18,12 +18,21 @@ writes the same subcircuit with
 - parallel capacitors between the same two nets as one capacitor with their sum. Every capacitor is
   kept, so the total capacitance is the input's within rounding.
 
+With --schematic, a group is split into the schematic's own instances of that kind (same model, finger
+width, l, gate, bulk and drain-source pair): the mirror's M1, M2 and tail are four instances of one unit
+there and the load mirror's output three, so they stay four and three instances of nf = 1, not one of
+nf = 4 or 3. The kit's corner shift of VT scales with 1/w of the instance (delvto's (0.035*7/w+0.965)
+for nfet_01v8, (0.028*7/w+0.972) for pfet_01v8), so one w = 3 load output against its w = 1 diode gave
+the extraction 3.9 mV more offset than the schematic at fs, 27 C (none at tt, where the shift is zero;
+review C-6, docs/failures.md). A kind that the schematic does not hold (dummies) or holds with another
+number of fingers stays one group.
+
 Shorted dummies (all terminals on one net) are kept as a group like any other: they hold junction area
 on that net. A line that is not a comment, the subcircuit's header or end, a four-terminal X device with
 w and l, or a two-terminal capacitor with a value is an error, and so is a second subcircuit: nothing is
 skipped. The output says at its head that it is generated, by what and from which file.
 
-Usage: python3 tools/merge_fingers.py IN.spice OUT.spice
+Usage: python3 tools/merge_fingers.py IN.spice OUT.spice [--schematic cells/drato_core.spice]
 """
 import argparse
 import re
@@ -153,23 +162,91 @@ def size_key(value):
     return float(f"{value:.6g}")
 
 
-def merge_mos(mosfets):
-    """Groups in the order of their first finger; each keeps its first finger's drain and source."""
-    groups = {}
-    for f in mosfets:
-        key = (f["model"], size_key(f["w"]), size_key(f["l"]), f["g"], f["b"], frozenset((f["d"], f["s"])))
-        group = groups.get(key)
-        if group is None:
-            group = groups[key] = {"name": f["name"], "d": f["d"], "g": f["g"], "s": f["s"], "b": f["b"],
-                                   "model": f["model"], "w": f["w"], "l": f["l"], "m": 0,
-                                   **{k: 0.0 for k in AREA_PARAMS}}
+def kind(model, w_finger, l, g, b, d, s):
+    """What makes fingers parallel copies of one device."""
+    return (model.lower(), size_key(w_finger), size_key(l), g, b, frozenset((d, s)))
+
+
+def one_group(fingers):
+    """One instance of the fingers, with the first finger's drain and source."""
+    f0 = fingers[0]
+    group = {"name": f0["name"], "d": f0["d"], "g": f0["g"], "s": f0["s"], "b": f0["b"],
+             "model": f0["model"], "w": f0["w"], "l": f0["l"], "m": 0, **{k: 0.0 for k in AREA_PARAMS}}
+    for f in fingers:
         same_way = f["d"] == group["d"]
         group["ad"] += f["ad"] if same_way else f["as"]
         group["pd"] += f["pd"] if same_way else f["ps"]
         group["as"] += f["as"] if same_way else f["ad"]
         group["ps"] += f["ps"] if same_way else f["pd"]
         group["m"] += f["m"]
-    return list(groups.values())
+    return group
+
+
+def merge_mos(mosfets, partition=None):
+    """Groups in the order of their first finger. partition maps a kind to the schematic's instances'
+    finger counts: a kind whose fingers add up to those is split into them, in the fingers' order."""
+    kinds = {}
+    for f in mosfets:
+        kinds.setdefault(kind(f["model"], f["w"], f["l"], f["g"], f["b"], f["d"], f["s"]), []).append(f)
+    groups, whole = [], 0
+    for key, fingers in kinds.items():
+        counts = (partition or {}).get(key)
+        if not counts or sum(counts) != sum(f["m"] for f in fingers) or any(f["m"] != 1 for f in fingers):
+            groups.append(one_group(fingers))
+            whole += partition is not None and len(fingers) > 0
+            continue
+        start = 0
+        for n in counts:
+            groups.append(one_group(fingers[start:start + n]))
+            start += n
+    return groups, whole
+
+
+def schematic_partition(text):
+    """{kind: [fingers of each instance]} of the schematic's first subcircuit, flattened through the
+    subcircuits it defines; a subcircuit's inner nets are named PATH_NET, as Magic names them."""
+    subs, order, current = {}, [], None
+    for line, card in cards(text):
+        words = card.split("$")[0].split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1]
+            subs[current] = {"ports": words[2:], "body": []}
+            order.append(current)
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            subs[current]["body"].append((line, words))
+    if not order:
+        raise NetlistError("schematic: no .subckt")
+    top = order[-1]
+    counts = {}
+
+    def expand(name, nets, prefix):
+        sub = subs[name]
+        mapping = dict(zip(sub["ports"], nets))
+        net = lambda n: mapping.get(n, f"{prefix}{n}")
+        for line, words in sub["body"]:
+            nodes = [w for w in words[1:] if "=" not in w]
+            if nodes and nodes[-1] in subs:
+                expand(nodes[-1], [net(n) for n in nodes[:-1]], f"{prefix}{words[0]}_")
+                continue
+            values = {}
+            for item in (w for w in words[1:] if "=" in w):
+                key, _, value = item.partition("=")
+                values[key.lower()] = number(value, f"schematic line {line}")
+            if len(nodes) != 5 or "w" not in values or "l" not in values:
+                raise NetlistError(f"schematic line {line}: not a MOSFET with w and l: {' '.join(words)!r}")
+            d, g, s, b, model = nodes
+            nf = int(values.get("nf", 1))
+            m = int(values.get("m", 1))
+            key = kind(model, values["w"] / nf, values["l"], net(g), net(b), net(d), net(s))
+            counts.setdefault(key, []).extend([nf] * m)
+
+    expand(top, subs[top]["ports"], "")
+    return counts
 
 
 def merge_caps(caps):
@@ -209,6 +286,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("input", help="Magic's flat extraction (build/extracted/drato_core.spice)")
     parser.add_argument("output", help="the merged netlist to write")
+    parser.add_argument("--schematic", help="the cell's schematic: each group is split into its instances")
     args = parser.parse_args(argv)
     try:
         text = Path(args.input).read_text()
@@ -216,8 +294,15 @@ def main(argv=None):
         print(f"merge_fingers: cannot read {args.input}: {err}", file=sys.stderr)
         return 1
     try:
+        partition = None
+        if args.schematic:
+            try:
+                partition = schematic_partition(Path(args.schematic).read_text())
+            except OSError as err:
+                print(f"merge_fingers: cannot read {args.schematic}: {err}", file=sys.stderr)
+                return 1
         name, ports, mosfets, caps = parse(text)
-        groups = merge_mos(mosfets)
+        groups, whole = merge_mos(mosfets, partition)
         merged_caps = merge_caps(caps)
     except NetlistError as err:
         print(f"merge_fingers: {args.input}: {err}", file=sys.stderr)
@@ -227,7 +312,8 @@ def main(argv=None):
     out = Path(args.output)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(result)
-    print(f"wrote {out}: {n_fingers} fingers in {len(groups)} instances, "
+    split = f" as the schematic's instances ({whole} kinds it does not hold kept whole)" if partition else ""
+    print(f"wrote {out}: {n_fingers} fingers in {len(groups)} instances{split}, "
           f"{len(caps)} capacitors in {len(merged_caps)}, {sum(c['c'] for c in caps) * 1e15:.6g} fF")
     return 0
 

@@ -15,9 +15,12 @@ Usage (from a command bench, which sets the SIGNOFF_ variables):
   python3 tools/model_params.py OUT.params
 """
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -30,6 +33,8 @@ from eq7 import Eq7Error, read_offset  # noqa: E402
 KIT_TC = ROOT / "build" / "kit" / "xhigh_po_tc.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCHES = ROOT / "benches"
+# block runs kept by their inputs' key, for the other bench at the same corner (run_deck)
+CACHE = ROOT / "build" / "blockcache"
 TEMPS = (0.0, 27.0, 70.0)
 LINE_VDD = (1.62, 1.98)
 DEFAULT_TC = 16
@@ -64,20 +69,60 @@ def command_deck(deck, env, temp, params=None, replace=None):
     return "\n".join([title, *head, body])
 
 
-def run_deck(folder, name, text, may_fail=()):
+def deck_key(text, may_fail=()):
+    """A key for a block run's inputs: the deck with each included file's path replaced by a hash of its
+    text less its comment lines, the measures it may fail, and the ngspice binary. Two benches at one
+    corner (model, cal) give the same key for the same block: signoff writes the same header and netlist
+    for each, but for the netlist's first line, a comment that names the bench."""
+    def content(match):
+        path = Path(match.group(1))
+        if not path.is_file():
+            raise ParamError(f"the block deck includes {path}, which is missing")
+        lines = [line for line in path.read_text(errors="replace").splitlines() if not line.lstrip().startswith("*")]
+        digest = hashlib.sha256("\n".join(lines).encode()).hexdigest()
+        return f".include sha256:{digest}"
+
+    keyed = re.sub(r'(?m)^\.include\s+"([^"]+)"', content, text)
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise ParamError("ngspice is not on PATH")
+    stat = Path(binary).stat()
+    return hashlib.sha256("\n".join([keyed, ",".join(may_fail), binary, str(stat.st_size), str(stat.st_mtime_ns)]).encode()).hexdigest()
+
+
+def run_deck(folder, name, text, may_fail=(), cache=CACHE):
     """Run one deck in batch mode in its own folder; the log's text, or ParamError on any ngspice error but
-    the failed measures named in may_fail (a search's first point may be too slow for its window)."""
+    the failed measures named in may_fail (a search's first point may be too slow for its window).
+
+    A run whose inputs (deck_key) match one already made in this checkout reuses that run's log, and a
+    bench that asks while the other runs waits for it: the model and calibration benches need the same
+    blocks at each corner. Only a run that passed is kept; the reuse is printed with the run it took."""
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "deck.sp").write_text(text)
-    with open(run / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    output = (run / "run.log").read_text(errors="replace")
-    allowed = re.compile(rf"^Error: measure\s+({'|'.join(may_fail)})\s", re.M) if may_fail else None
-    checked = allowed.sub("", output) if allowed else output
-    if done.returncode != 0 or (bad := ERROR.search(checked)):
-        why = f"exit {done.returncode}" if done.returncode else bad.group(0).strip()
-        raise ParamError(f"ngspice: {why} in the block run {name}; see {run}/run.log")
+    key = deck_key(text, may_fail)
+    cache.mkdir(parents=True, exist_ok=True)
+    kept = cache / f"{key}.log"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            output = kept.read_text(errors="replace")
+            (run / "run.log").write_text(output)
+            origin = (cache / f"{key}.from").read_text().strip() if (cache / f"{key}.from").is_file() else "?"
+            print(f"block run {name}: done (the same inputs' run reused: {origin})", flush=True)
+            return output
+        with open(run / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+        output = (run / "run.log").read_text(errors="replace")
+        allowed = re.compile(rf"^Error: measure\s+({'|'.join(may_fail)})\s", re.M) if may_fail else None
+        checked = allowed.sub("", output) if allowed else output
+        if done.returncode != 0 or (bad := ERROR.search(checked)):
+            why = f"exit {done.returncode}" if done.returncode else bad.group(0).strip()
+            raise ParamError(f"ngspice: {why} in the block run {name}; see {run}/run.log")
+        (cache / f"{key}.from").write_text(f"{run}\n")
+        temporary = cache / f"{key}.log.part"
+        temporary.write_text(output)
+        temporary.replace(kept)
     print(f"block run {name}: done", flush=True)
     return output
 

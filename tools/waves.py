@@ -252,9 +252,14 @@ def control_edges(t, v, threshold):
 
 
 def osc(t, clk, rng, threshold=0.9, low_ms=1.0, high_ms=0.5, end_ms=0.5, tol=0.01):
-    """The osc bench's figures, as (name, value) pairs."""
+    """The osc bench's figures, as (name, value) pairs. A run whose RANGE stays low throughout (the
+    startup row's runs) gives the low range's figures alone, from its last low_ms."""
     up = rising_crossings(t, rng, threshold)
     down = falling_crossings(t, rng, threshold)
+    if len(up) == 0 and len(down) == 0 and np.all(np.asarray(rng) < threshold):
+        c = rising_crossings(t, clk, threshold)
+        p_low = mean_period(c, t[-1] - low_ms * 1e-3, t[-1])
+        return [("f_low_khz", 1e-3 / p_low), ("start_ms", 1e3 * startup_time(c, 0.0, t[-1], p_low, tol))]
     if len(up) != 1 or len(down) != 1 or not down[0] > up[0] or rng[0] >= threshold:
         raise WaveError(f"RANGE must go low, high, low: found {len(up)} rising and {len(down)} falling edge(s)")
     t_up, t_down, t_last = up[0], down[0], t[-1]

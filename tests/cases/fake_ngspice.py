@@ -4,7 +4,9 @@ the bench drives ngspice, by commands on stdin (stop when time gt T, run, resume
 wrnodev, echo ... > FILE, quit).
 
 F = 32 kHz * 1.05 * R(25) / R(FT) * (1 + SLOPE (TC - BEST) (T - 35) 1e-6 + CURV (T - 35)^2 1e-6),
-with R(FT) of the string's netlist, and a settling error of SETTLE_PPM that decays with a 0.15 ms time
+with R(FT) of the string's netlist, BEST moved by BEST_FT codes an FT code from FT 25 and F scaled by
+(1 - TC_GAIN (TC - 16)) (both 0 unless set: a TC code that also moves F, and a best code that moves
+with FT, as in the circuit), and a settling error of SETTLE_PPM that decays with a 0.15 ms time
 constant from the start of every run. MODE=wander makes F rise by 30 ppm a period, so that no two
 10-period windows agree within 100 ppm; MODE=crash exits at the first run; MODE=short stops the run at
 half its first halt with ngspice's time-step error, MODE=halfway there without a word.
@@ -28,6 +30,8 @@ settle = float(os.environ.get("FAKE_SETTLE_PPM", "2000"))
 mode = os.environ.get("FAKE_MODE", "")
 text = STRING.read_text()
 f_final = 32e3 * 1.05 * string_resistance(25, text) / string_resistance(ft, text)
+best += float(os.environ.get("FAKE_BEST_FT", "0")) * (ft - 25)
+f_final *= 1 - float(os.environ.get("FAKE_TC_GAIN", "0")) * (tc - 16)
 f_final *= 1 + 1e-6 * (slope * (tc - best) * (temp - 35) + curv * (temp - 35) ** 2)
 
 rows, t, k = [], 0.0, 0

@@ -60,7 +60,7 @@ at R/4.06 at every FT code, which centres the range ratio on 4.
 
 ![Low-range frequency at 1.62 and 1.98 V at each corner, default codes](plots/supply.png)
 
-![Start-up from a 1 ms supply ramp, RANGE switched up at 3.5 ms and back at 4.1 ms](plots/startup_tt.png)
+![Start-up at tt from a 100 us supply ramp, RANGE switched up at 2.6 ms and back at 3.2 ms](plots/startup_tt.png)
 
 ![Ring alone: frequency and charge per cycle over VRING](plots/ring_f_vring.png)
 

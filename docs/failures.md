@@ -716,3 +716,155 @@ calibration bench's block runs stopped there (`signoff sim` of a scratch copy wi
 last 0.5 ms: a slow tail, not a limit cycle. Fix: where the 3 ms run has moved 0.5 mV or more, the deck
 runs the loop again for 10 ms and judges its last 0.5 ms the same way (`benches/offset.sp`); the
 specification's corners settle within 3 ms and do not take the second run.
+
+## Review C-6: a whole-circuit deck 9.7% faster than the osc bench, from ngspice's mode, not the view
+The review's deck with the schematic core read 36.0 kHz and a range ratio of 3.896 at tt, 1.8 V, 27 C,
+default codes, against the osc bench's 32.82 kHz and 3.972 on the merged extraction. Cause: that deck ran
+without the kit's spinit (`set ngbehavior=hsa`, which signoff's start-up file sets). ngspice then picks
+a multi-finger instance's model bin by its total w instead of w/nf, so the OTA's groups (nf fingers of
+1 um, w = 1 to 576) fall in other bins. Runs, schematic core, tt: the osc deck run by hand without the
+mode, 35.994 kHz and 3.8964; with it 32.819 kHz and 3.9725; the merged extraction through signoff
+32.821 kHz and 3.9724. The offset bench (`--samples 0`) without the mode: 124.8 mV at TC 16 against
+170.16 mV, with steps that fall by 8.2, 10.7 and 13.6 mV at codes 7-8, 15-16 and 23-24, where groups of
+8 um and more change sides. In the whole circuit Vos is 128.1 against 172.3 mV in the low range and 150.4
+against 183.9 mV in the high range (VRING 0.658 against 0.649 V). Eq. 7 gives a frequency ratio of 1.0962
+from that, and the runs give 1.0967. The views themselves agree at tt: the offset bench reads 170.16 mV
+on both. Compared device by device, the extraction has the same groups (fingers, w/nf, l, terminals,
+bulk) and adds only 105 dummy fingers with all terminals on one net and its own junction areas (shared
+drains). At fs, 27 C and the ff, 70 C, 1.62 V, high R and C crossing, the review's 3.89 and 3.91 read
+3.964 and 4.044 on the schematic in the kit's mode (merged: 3.963 and 4.031).
+Fix: `benches/drive.inc` stops a deck that runs without `ngbehavior=hsa`, by name, and
+`tests/test_offset_bench.py` runs in the kit's mode.
+
+## Merged extraction: the load mirror's three units merged into one gave 2 to 4 mV of offset off tt
+The same check at fs, 27 C found the views apart: offset bench 171.62 mV merged against 167.76 mV on the
+schematic, osc bench 32.195 against 32.486 kHz (ratios 3.963 and 3.964). At ss_cold the offset read 163.01
+against 160.86 mV, at ff_hot 186.36 against 189.08 mV, and at tt the two views agreed. Cause:
+`tools/merge_fingers.py` merged every parallel finger, so the
+load mirror's three w = 1 output units became one w = 3, nf = 3 instance (and M1, M2 and the tail's
+four units one w = 8 each) against a w = 1 diode. The kit scales its corner shift of VT with 1/w of the
+instance: nfet_01v8's delvto carries (0.035*7/w + 0.965), so at fs (27 mV) the w = 3 output sits 4.6 mV
+below the w = 1 diode. At tt that shift is zero.
+Fix: `merge_fingers.py --schematic cells/drato_core.spice` splits each kind of finger into the schematic's
+own instances (63 instances, dummies kept whole). The offset bench then reads 170.16 / 160.86 / 188.51 mV
+at tt / ss_cold / ff_hot against the schematic's 170.16 / 160.86 / 189.08, and the osc bench (tramp
+100 us) 32.487 kHz and 3.9639 at fs, 27 C (schematic 32.486, 3.9640), 32.819 kHz and 3.9723 at tt. The 0.57 mV left at ff_hot is
+most likely the drawn junctions' leakage at 70 C (not isolated). The same 1/w term also gives the OTA's 1 um groups a different corner shift
+than a flat one-finger-a-device netlist would. Both views write those groups alike, so it does not split
+them. Which w the kit means there was not settled.
+
+## Ring attempt 4: both edges on one NMOS-set current bring beta to 1.1-1.4e-3/K, but the replica, the buffer and the pull-up's leakage bend Ceq
+Attempt 2 stays in `cells/drato_ring.spice`. By the design calculation the attempt-4 ring is worse than
+attempt 2 at every corner. It is kept as a scratch netlist only, outside the project.
+
+The ring tried:
+- Five stages. Each stage has one switch pair: a low-VT 0.42/1 um pull-up and a standard-VT 0.42/0.3 um pull-down.
+- The fall is timed by four footer units (1 + 3 banked by RANGE). Each unit is two low-VT 0.42/20 um NMOS in series, with their gates at VRING.
+- The rise is timed by one low-VT 2/2 um header. Its gate PB comes from a 0.42/2 um diode over four banked replica units. Each replica unit is twenty footer devices in series. The header-to-footer current ratio is about 0.5, and the replica draws about a tenth of a footer unit's current in DC.
+- With both edges starved by currents of the same law, a stage's delay sums to about C·VRING/I whatever the trip point. This removes attempt 3's trip, VRING - VSG(pull-up), which fell 1.5 mV/K.
+- The output buffer is two such cells without MIM.
+
+Runs, schematic:
+- The ring bench, `signoff sim signoff/drato.toml ring --corner C` (`--out build/ring_ss` and `build/ring_ff` for the corners run beside tt).
+- `tools/eq7.py --ring LOG --offset TABLE@27 --r-mohm 38.3 --res R --trim-khz 32`. TABLE is a synthetic PTAT table of 32 offsets, 120 to 213 mV at 27 C (the design calculation with a PTAT offset). On attempt 2 at tt it gives 168.2 ppm/C at a continuous 159 mV, the figure that revision 3 quotes.
+- Scratch forced-VRING runs, and a charge split with separate VRING feeds for the replica, the stage headers and the buffer.
+
+| figure (low range unless stated) | target | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| beta_vring | about 1e-3 or less | 1.23e-3 | 1.44e-3 | 1.06e-3 |
+| VRING for 32 kHz at 0 / 27 / 35 / 70 C (V) | 0.45-0.8, near 0.5 at tt | 0.627 / 0.606 / 0.600 / 0.575 | 0.680 / 0.653 / 0.646 / 0.614 | 0.589 / 0.572 / 0.567 / 0.546 |
+| ceq_rise_0_70 / ceq_bow_35 | linear, bow within 0.3% | +1.1% / -2.1% | -4.9% / -0.6% | +31.9% / -7.8% |
+| Ceq·VRING, high range, 27 C | at most 0.34 pC | 0.737 pF x 0.629 V = 0.46 pC | | |
+| non-MIM share, low / high range, 0-70 C | at most 15% | 28-30% / 29-32% | 23-26% / 26-29% | 34-50% / 35-39% |
+| ceq_range_diff, worst of 0-70 C | at most 0.5% | 4.4% | 5.1% | 18.3% |
+| VRING step on a RANGE edge, worst | at most 30 mV | 73 mV | 74 mV | 59 mV |
+| ring share, eq7 with a PTAT offset | at most 100 ppm/C | no continuous offset; best code 459 ppm/C | no code works at 0 and 70 C with one offset | no continuous offset; 3577 ppm/C at code 0 |
+
+Attempt 2 on the same calculation gives 168 ppm/C at tt.
+
+Causes:
+- Charge split at tt, 0 C, VRING 0.627 V (low range, separate feeds): MIM 71.3%, replica 22.5%, stage headers' extra 3.5%, buffer 2.1%.
+  - At tt, 70 C: replica 18.1%, headers 7.3%, buffer 3.9%.
+  - At ff, 70 C: replica 17.0%, headers 15.1%, buffer 9.9%.
+  - At ss, 0 C: replica 19.9%, headers 12.5%, buffer 1.9%.
+- The replica is the largest non-MIM part. It is a static current, and its share falls with temperature and with VRING. This gives the falling Ceq at ss_cold and the cold half of the bow at tt.
+  - Its ratio to the footers needs length. Forty 20 um devices in series took 0.3 ms to settle after the bench's 10 us VRING ramp, because every internal node is coupled up by its gate. PB then sat near VRING through the bench's whole search window.
+  - Twenty devices settle in time, but draw a fifth of the charge.
+  - Ratios set by width at unequal lengths do not hold. A 1/0.5 um header against a 0.42/2 um diode mirrored 38 times, not 9.5.
+- The pull-up switch leaks at ff, 70 C. No PMOS that carries the high range's current at ss, 0 C stays off at VSG = 0 there.
+  - The off current at ff, 70 C is I(VSG = 0, VSD = 0.5 V); the on current is at ss, 0 C, VSG = 0.6 V, VSD = 0.1 V:
+    - low-VT 0.42/1 um: 0.74 nA off, 37 nA on;
+    - 0.42/4 um: 99 pA off, 7.8 nA on;
+    - 0.42/8 um: 43 pA off, 4.7 nA on.
+  - That is an on/off ratio of 50 to 110. About 1000 to 4000 is needed: about 10 pA a leg keeps the bow under 0.1% (0.74 nA is about a quarter of the charge per cycle at 32 kHz).
+  - A header does not give reverse drive. With the switch off, the header's own current lifts its drain to VRING, so the switch's VSG returns to 0. A header in series only cascodes the leakage.
+  - Stacking two 0.42/1 um devices cut the off current by 2.3 times, which is only their doubled length.
+- The starved buffer removes a crowbar but keeps leakage.
+  - Plain low-VT buffer inverters drew 36% of the ring's charge at tt, 70 C (0.57 of 1.59 pC over three periods), as crowbar current on n1's slow edge.
+  - Starved like a stage, the buffer draws 2-4% at tt, but its pull-ups leak like the stage's at ff, 70 C.
+- One header and one switch pair carry four times the current in the high range. The high range at the low range's VRING runs 3.2 times faster, not 4. So VRING is 23 mV higher there (tt), Ceq differs by 4-5%, and PB must move on every RANGE edge.
+- Other runs:
+  - A ring with only the fall timed, with an unstarved low-VT pull-up from VRING, gave beta 2.9e-3 (0-35 C, tt) and a Ceq rising 9%. The trip, VRING - VSG(pull-up), sets the slope.
+  - Four legs a stage with stacked 1/0.5 um pull-ups put 80 fF of gate charge a stage beside the 102 fF MIM.
+
+Met: beta at ff_hot (1.06e-3) and nearly at tt (1.23e-3). VRING within 0.45-0.8 V at every corner; ss, 0 C needs 0.68 V against attempt 2's 0.81 V.
+
+Not met:
+- beta at ss_cold;
+- VRING near 0.5 V at tt (0.61 V);
+- the non-MIM share, the range difference and the RANGE step at every corner;
+- Ceq·VRING (0.46 pC);
+- the Ceq bow and slope;
+- the ring share at every corner.
+
+The level shifter was not run with this ring's slower buffer edges. drato_ls is unchanged.
+
+What a next attempt needs:
+- An off pull-up with VSG well below zero, about -0.2 V. A gate level above VRING (drive from VDD) would do it, since no node of the ring rises above VRING. Or VRING about 0.15 V higher at ss, 0 C, which the power and offset budgets do not allow.
+- A replica that is settled and small: below 3% of the charge, and settled within the bench's first period. Or a header bias that needs no static branch.
+- Switches banked per range, so that the high range's current density matches the low range's.
+
+## CI time: 95 minutes with the model and calibration benches added
+The clean-clone `.ci/run` of commit 8b2172a (empty HOME) was green but took 5721 s: 5422 s for
+signoff/drato.toml (4920 s of rows, 501 s of planted faults) and 261 s for signoff/drato_core.toml, over the
+60-minute bound. Two or three scratch ngspice runs of design work shared the 8 cores throughout, so part of
+that is load. The runs' wall times in that CI, summed over each bench's folders: osc 11859 s (twelve
+timelines), drift 4633 s (three corners of five workers each), loop 4602 s, model 2700 s, line 1889 s,
+cal 1598 s, mirror 1198 s, power 972 s, offset 715 s, tol 593 s, flow 448 s. The model and calibration
+benches made the same eleven block runs at each corner twice (three ring searches of 200 to 340 s each
+among them), and the startup row's six osc runs simulated a high range that no row reads. Fix: a block
+run whose inputs match one already made (the deck and the text of every file it includes, comments aside,
+and the ngspice binary) reuses that run's log, and the other bench waits for it rather than running it
+again (`tools/model_params.py`, run_deck); the osc bench's startup runs (ramps of 10 us and 1 ms) keep
+RANGE low and stop 2.5 ms past the ramp, where the high range would begin (`benches/osc.sp`,
+`tools/waves.py osc`); the drift bench runs three ngspice processes at each corner, not five.
+
+## Restart, C-3: a dropout that empties the loop, and nothing restarts it
+Cause: the restart row holds only PG at VDD, so O1 and the compensation node oc keep their charge and the
+second stage restarts the loop (0.36 / 0.32 / 0.48 ms). A scratch copy of the restart bench, outside CI,
+adds a second dropout that holds PG at VDD and O1, oc and VRING at VSS for 0.3 ms (kit devices) and then
+releases them with no supply ramp. With the start cell of commit 8b2172a no clock edge follows in the 5 ms
+after that release at tt, ss_cold or ff_hot: the kick gate KG was emptied by the copy while the loop ran,
+and only xlu's leakage lifts it (the first dropout in the same runs: 0.357, 0.282, 0.486 ms; `signoff sim`
+of the scratch copy, `restart --corner X`, merged extraction). Scratch replays at the
+release, tt (the bench with only the second dropout, KG or oc set through a kit NMOS for 10 us): KG at
+VDD/4, the ramp's kick, restarts in 4.39 ms (PG takes 1 ms to come down, then O1 charges at the kicked
+current); oc at 0.32 VDD, the ramp's precharge, in 3.45 ms (O1's surge overshoots VRES while the emptied
+VRING lags, the OTA pulls O1 back to 0.27 V and the loop creeps up at a small current); both, 1.74 ms. At
+ss_cold both did not restart within 5 ms. With oc held at 0.32 VDD for 0.5 ms, as the ramp's precharge
+holds it until the OTA's current ends it: 0.62 ms at tt and 0.97 ms at ss_cold without the kick, 0.96 ms
+at ss_cold with it. So the fix is a precharge that holds oc, not one that sets it once, and the kick matters
+little; it needs a trigger that fires without a supply edge.
+Design calculation of the triggers considered (none taken into the cell):
+- A capacitor from PG rectified onto a kick gate: a ramp lifts PG by VDD, a dropout by VSG (0.6-0.9 V), so
+  the ramp's kick is 2-3 times the dropout's; a gate high enough after a dropout is near 1.3 V after a ramp,
+  a uA kick.
+- A held copy of PG's level (a PMOS diode node N pulled down by a copy of the current, whose gate charge
+  keeps VSG once the current goes): a real current in the dead state that scales with the working current
+  at every corner. But its hold decays as 1/(1 + t/tau), tau = C_N nUT / I_N, and arming it after a start
+  takes C_N VSG / I_N, 21 tau; a kick whose source also pulls PG settles at half of VSG; and a RANGE step
+  from high to low reads as a drop to a quarter unless the copy is banked by RANGE (P-4).
+- A CMOS line that replays the ramp (xck's and xcm's plates moved from VDD to it) needs the precharge's
+  PS/PSB sequence redone without a supply ramp, and it must repeat while the loop is dead: a one-shot
+  replay spends itself while the dropout still holds oc.
+Open (pending `restart-discharged`); the scratch bench, with its measurement and tests, waits for a start-up that passes it, since the row would fail at every corner today.

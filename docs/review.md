@@ -1,7 +1,8 @@
 # Review table
 
 Each finding of the design review of the plan (DR-1 to DR-13), of its second reading (S-1, S-2), of the
-first cut as built (R-1 to R-9) and of the revised plan (P-1 to P-5), the test or run that answers it,
+first cut as built (R-1 to R-9), of the revised plan (P-1 to P-5), of the corners work as built (C-1 to
+C-6) and of revision 3 (T-1 to T-5), the test or run that answers it,
 its figure and its state. The failing cases themselves are recorded in
 `docs/design_review.rst`. Figures come from the schematic netlists at tt, 27 C, 1.8 V, default codes, unless
 a line says otherwise, and name the command that made them.
@@ -37,3 +38,14 @@ a line says otherwise, and name the command that made them.
 | P-3 RANGE-edge charge | ring bench: VRING step on a RANGE edge with VRING fed from a current | 27-30 mV at tt, 29-33 mV at ss_cold, 25-27 mV at ff_hot (target 30 mV); ring attempt 2: at most 21.1, 21.6, 19.3 mV at tt, ss_cold, ff_hot | met |
 | P-4 restart | restart row (PG held at VDD for 0.3 ms, then released) | 0.72, 0.58 and 1.02 ms at tt, ss_cold and ff_hot (`signoff sim ... restart --corner X`, start commit 7ef0112); the start cell draws 0.22 nA in the low range, 0.72 nA in the high range ; after the start cell's copy moved to the mirror's 2/8 unit (commit 848925c): 0.35 ms at ss_cold and 1.11 ms at ff_hot (`signoff sim ... restart --corner X`; tt not rerun); clean-clone `.ci/run` of commit 26e15ff: 0.36, 0.32 and 0.48 ms at tt, ss_cold and ff_hot | met for a dropout in which O1 keeps its charge; a restart from a discharged O1 without a ramp rests on a leakage pull-up and takes seconds (pending `restart-discharged`) |
 | P-5 trim order cost | drift bench: FT from one measured F and the string's R(FT), the code and its neighbours in parallel | 16 runs a corner in five stages (first cut at tt); drift attempt 3 on the merged extraction: 20 runs in six stages at tt, 16 in five at ss_cold (the code at the rail needs no neighbour), a run 0.75 to 1.25 ms after a resume (`signoff sim signoff/drato.toml drift --corner tt` and `--corner ss_cold` on a scratch copy with `--workers 2`, merged extraction) | built |
+| C-1 drift misses at every corner | drift row on the merged extraction; `tools/eq7.py` prints the split of revision 3's budget (ring with a PTAT offset, the offset's own law at the fractional code, the whole code, the whole circuit given with --measured-ppm) | 238.7, 276.3, 312.2 ppm/C at tt, ss_cold, ff_hot (clean-clone `.ci/run` of commit 8b2172a); ring attempt 4 (both edges starved by NMOS-set currents) brought beta to 1.06e-3 to 1.44e-3/K, but bends Ceq, misses the non-MIM share, the range difference and the RANGE step, and gives no balanced offset at tt and ff_hot (ring bench, schematic; docs/failures.md) | open (pending `drato:spec:drift`, `ring-targets`) |
+| C-2 code chosen at a non-final FT | drift bench: TC and its neighbour towards D = 0 at the final FT, FT again if the code moves; the log prints `d_final_hz` against `tc_step_hz` (`tools/drift.py`, check_tc; `tests/test_drift.py` on a stand-in whose best code moves with FT, in both signs of the slope) | built; the drift row's figures with it come from the next clean-clone run | built |
+| C-3 restart after a discharged loop | restart row | a dropout with O1 charged: 0.32 to 0.48 ms (clean-clone run of commit 8b2172a); a scratch copy of the bench with a second dropout that empties PG's loop, O1, the compensation node and VRING: no clock within 5 ms at tt, ss_cold, ff_hot; the compensation node held at 0.32 VDD for 0.5 ms after the release restarts it in 0.62 ms (tt) and 0.97 ms (ss_cold) (scratch runs, docs/failures.md) | open (pending `restart-discharged`): no trigger without a supply edge yet |
+| C-4 power margin | power row; the power bench prints the split by block | 315.47 nW at tt: the mirror's string branch 87.5 nW, its ring branch 87.4 nW, the rest of the core's supply (the OTA's tail and diode branch, the level shifter's VRING load) 109.0 nW, the level shifter's supply 29.6 nW, the start-up 2.0 nW, the other blocks' supply pins under 0.03 nW (`signoff sim signoff/drato.toml power --corner tt`, merged extraction) | row met; the 288 nW aim is not |
+| C-5 CI time | CI log prints each configuration's time | clean-clone `.ci/run` of commit 8b2172a: 5721 s (95 minutes) with scratch runs sharing the machine; block runs now reused between the model and calibration benches, the startup row's osc runs without the high range, three drift workers a corner (docs/failures.md, CI time) | open: over 45 minutes |
+| C-6 schematic and extraction disagree by 9.7% | osc bench and offset bench on both views | the gap came from ngspice's mode, not the view: the review's deck ran without the kit's `ngbehavior=hsa`, and ngspice then binned each multi-finger group by its total width (schematic core outside the mode: 35.994 kHz, 3.8964; in the mode: 32.819 kHz, 3.9725; merged extraction: 32.821 kHz, 3.9724, osc bench at tt); `benches/drive.inc` now stops a run outside the mode by name. A second gap off tt came from the merge, which fused unit instances (the load mirror's three w = 1 outputs into one w = 3): the offset at ss_cold 163.01 mV merged against 160.86 schematic, at fs 27 C 171.62 against 167.76; with `tools/merge_fingers.py --schematic` they read 160.86 and 167.76, and the whole circuit at fs, 27 C 32.487 kHz against the schematic's 32.486 kHz (scratch `signoff sim` runs, offset and osc benches); 0.57 mV remains at ff_hot (188.51 against 189.08 mV), not isolated | answered; the rows are judged on the merged extraction (README) |
+| T-1 needed Vos | `tools/eq7.py` prints `needed_vos_mv` and `needed_code` at each corner | PTAT offset that balances F(0) and F(70): 158.6 mV at tt (code 12.6), 211.7 mV at ss_cold (code 25.9), 110.0 mV at ff_hot (code 1.5, outside codes 3-28) (`tools/eq7.py --ring` on the model bench's ring block runs at 0, 27 and 70 C, `--offset` on its offset block runs at the same temperatures, `--r-mohm 38.8 --trim-khz 32`, the corner's sheet resistance, `--measured-ppm` the drift row; block logs of the clean-clone `.ci/run` of commit 8b2172a, merged extraction of the core) | open: ff_hot outside codes 3-28 |
+| T-2 the targets add up | `tools/eq7.py` prints `split_ring_ppm_c`, `split_bend_ppm_c`, `split_step_ppm_c`, `split_extraction_ppm_c`, and the ring's beta, VRING bow, Ceq slope and bow and Ceq VRING (`tests/test_eq7.py` on known rings and offsets) | split of the measured drift (ring with a PTAT offset + the offset's own law + the whole code + the whole circuit): tt 170.2 + 40.9 + 0.9 + 26.8 = 238.7 ppm/C; ss_cold 199.5 + 58.3 + 9.9 + 8.5 = 276.3; ff_hot 239.2 + 32.6 + 17.0 + 23.4 = 312.2 (budget 100 + 9 + 12 + 17 + 12). Ring: beta 3.37e-3, 2.77e-3, 3.79e-3/K; VRING bow 3.4, 2.2, 6.0 mV; Ceq slope 1.3e-4, 0.7e-4, 3.9e-4/K, bow 0.12, 0.07, 0.87%. Offset at the balancing code: bend -1.3, -2.0, -1.0 mV at 35 C (target 0.3 mV), TC step 3.5, 7.2, 4.7 mV (target 3 mV) (`tools/eq7.py --ring` on the model bench's ring block runs at 0, 27 and 70 C, `--offset` on its offset block runs at the same temperatures, `--r-mohm 38.8 --trim-khz 32`, the corner's sheet resistance, `--measured-ppm` the drift row; block logs of the clean-clone `.ci/run` of commit 8b2172a, merged extraction of the core) | open: the ring's share and the bend miss at every corner |
+| T-3 power follows Ceq VRING | ring bench; `tools/eq7.py` prints `ring_ceq_vring_pc` (low range, 35 C, at the balanced working point); power split (C-4) | ring attempt 2 in the circuit: Ceq VRING 0.377 pC (0.578 pF at 0.652 V, high range, tt); low range at 35 C 0.367, 0.483, 0.272 pC at tt, ss_cold, ff_hot (T-2's runs); ring attempt 4: 0.46 pC (high range, tt) | open: over 0.34 pC |
+| T-4 tail current and DL's leakage | core leakage bench | 52.6 pA at ff, 70 C with the tail at I (commit 4affaee) | open (pending `core-leakage`); the tail stays at I |
+| T-5 within half a step | drift bench log: `d_final_hz`, `tc_step_hz`, and whether D lies within half a step | built (see C-2) | built |
