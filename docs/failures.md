@@ -868,3 +868,19 @@ Design calculation of the triggers considered (none taken into the cell):
   PS/PSB sequence redone without a supply ramp, and it must repeat while the loop is dead: a one-shot
   replay spends itself while the dropout still holds oc.
 Open (pending `restart-discharged`); the scratch bench, with its measurement and tests, waits for a start-up that passes it, since the row would fail at every corner today.
+
+CI time, after the fix: the clean-clone `.ci/run` of commit 1f36924 on an otherwise idle machine ran 3560 s
+of rows and 365 s of planted faults for signoff/drato.toml (65 minutes; the model and calibration benches
+reused 33 block runs), still over 60. The loop bench ends last: each corner runs the low range and then the
+high range, each from its own supply ramp to 2.4 ms, about 1500 s a corner. Open (pending `ci-time`).
+
+## Calibration on transistors: 1.01% at tt once the merge kept the unit instances apart
+The clean-clone `.ci/run` of commit 1f36924 read calibration_transistors 1.0101% at tt (limit 1%). The
+controller's search on the model ended at TC 17, FT 26, 32.209 kHz (0.65% high), where the run of commit
+8b2172a had ended at TC 17, FT 27 (31.808 kHz on the model, 31.931 kHz and 0.217% on transistors): the merged
+netlist with the schematic's unit instances moves the model's parameters by a few tenths of a per cent, and
+the nearest code on the model changed. At FT 26 the transistors run at 32.323 kHz, the model 0.35% under
+them. Cause: a search that may end up to half an FT step (0.875%) from the target on the model, beside a
+model that reads 0.35 to 0.38% low at the code, can pass 1% on transistors; DR-11 gives the model 0.2% at the
+calibrated code. Open (pending `drato:spec:calibration_transistors`, attempt 1): the model's error at the
+code (pending `model-at-code`), or a finer FT step near the typical code.
