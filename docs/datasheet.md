@@ -88,7 +88,8 @@ at R/4.06 at every FT code, which centres the range ratio on 4.
 
 The curves are drawn by `tools/plots.py` (`make plots RUN=...`) from the clean-clone `.ci/run` of commit
 1f36924: the drift bench's points after trim and the line bench's runs on the merged extraction of the
-core, the osc bench's run at tt, and the ring bench's run at tt on the schematic.
+core, and the osc bench's run at tt. The ring's curve is from an earlier `make ring` run of the ring in the
+circuit (ring attempt 2, schematic, tt) and was not redrawn from that run.
 
 ![Low-range frequency over temperature after trim at each corner](plots/trim_temperature.png)
 
