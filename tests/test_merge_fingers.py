@@ -112,13 +112,12 @@ def test_split_as_the_schematic(tmp_path):
     assert float(mos["X7"][1]["ps"]) == pytest.approx(5.16, rel=REL)
 
 
-def test_schematic_of_another_kind_keeps_groups_whole(tmp_path):
-    # a schematic whose group B has three units, not the layout's two: the group stays whole
+def test_schematic_with_other_unit_counts_fails(tmp_path):
+    # a schematic whose group B has three units, not the layout's two: an error, not a silent merge
     sch = tmp_path / "sch.spice"
     sch.write_text((CASE.parent / "merge_fingers_schematic.spice").read_text().replace(
         "xc O1 DL VSS VSS", "xb_2 O1 DL VSS mcase_lu\nxc O1 DL VSS VSS"))
     out = tmp_path / "merged.spice"
     result = cli(CASE, out, "--schematic", sch)
-    assert result.returncode == 0, result.stderr
-    mos = {k: v for k, v in devices(out.read_text()).items() if k.startswith("X")}
-    assert sorted(mos) == ["X0", "X6", "X8"] and mos["X6"][1]["nf"] == "2"
+    assert result.returncode != 0 and "2 fingers in the layout, 3 in the schematic" in result.stderr
+    assert not out.exists()

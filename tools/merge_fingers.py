@@ -24,8 +24,8 @@ there and the load mirror's output three, so they stay four and three instances 
 nf = 4 or 3. The kit's corner shift of VT scales with 1/w of the instance (delvto's (0.035*7/w+0.965)
 for nfet_01v8, (0.028*7/w+0.972) for pfet_01v8), so one w = 3 load output against its w = 1 diode gave
 the extraction 3.9 mV more offset than the schematic at fs, 27 C (none at tt, where the shift is zero;
-review C-6, docs/failures.md). A kind that the schematic does not hold (dummies) or holds with another
-number of fingers stays one group.
+review C-6, docs/failures.md). A kind that the schematic does not hold (dummies) stays one group; one
+that it holds with another number of fingers is an error.
 
 Shorted dummies (all terminals on one net) are kept as a group like any other: they hold junction area
 on that net. A line that is not a comment, the subcircuit's header or end, a four-terminal X device with
@@ -184,17 +184,21 @@ def one_group(fingers):
 
 def merge_mos(mosfets, partition=None):
     """Groups in the order of their first finger. partition maps a kind to the schematic's instances'
-    finger counts: a kind whose fingers add up to those is split into them, in the fingers' order."""
+    finger counts: a kind that the schematic holds is split into them, in the fingers' order, and one
+    whose fingers do not add up to them is an error; a kind that it does not hold (dummies) stays whole."""
     kinds = {}
     for f in mosfets:
         kinds.setdefault(kind(f["model"], f["w"], f["l"], f["g"], f["b"], f["d"], f["s"]), []).append(f)
     groups, whole = [], 0
     for key, fingers in kinds.items():
         counts = (partition or {}).get(key)
-        if not counts or sum(counts) != sum(f["m"] for f in fingers) or any(f["m"] != 1 for f in fingers):
+        if not counts:
             groups.append(one_group(fingers))
-            whole += partition is not None and len(fingers) > 0
+            whole += partition is not None
             continue
+        if sum(counts) != len(fingers) or any(f["m"] != 1 for f in fingers):
+            raise NetlistError(f"{fingers[0]['name']} and its kind: {sum(f['m'] for f in fingers)} fingers in the "
+                               f"layout, {sum(counts)} in the schematic's instances ({counts})")
         start = 0
         for n in counts:
             groups.append(one_group(fingers[start:start + n]))
