@@ -10,10 +10,14 @@
 * rises with the current (osc bench, docs/failures.md, range ratio attempt 3), and 4.06 centres the
 * range ratio on 4 over the corners. Each segment's total, and so the low range and FT, is unchanged.
 
-* Trim switch: NMOS, gate high shorts the segment. Off, its source is 0.39 VRES or more above VSS (low range)
-* and it spans its own segment only: channel and junctions leak <= 0.02% of the branch current (ff, 70 C)
+* Trim switch: NMOS, gate high shorts the segment. Its on-resistance follows VDD - VT at its own level, so
+* every switch sits low in the string: at ss, 0 C, W = 1 um reads 2.5 and 1.2 kOhm at 1.62 and 1.98 V with
+* its source at 0.47 V, and 5.2 and 1.4 kOhm at 0.6 V. Off, an upper switch's source is 0.75 VRES or more
+* above VSS in the low range and a lower one's 0.24 VRES or more; in the high range the upper ones sit near
+* VSS, where the branch current is four times larger. The trim switches leak <= 0.02% of the branch current
+* (ff, 70 C, benches/leak.sp)
 .subckt drato_res_switch a b gate vss
-xm a gate b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm a gate b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends drato_res_switch
 
 * Gate inverter of one FT bit: long channels for low leakage, static otherwise
@@ -22,6 +26,13 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends drato_res_inv
 
+* Order, top to bottom: the fixed upper part, the FT segments' upper parts, the tap, one unit of the fixed
+* lower part, the FT segments' lower parts, two units of the fixed lower part. The upper switches sit at
+* 0.75 VRES or more only in the low range, where R is four times larger, and near VSS in the high range;
+* the lower ones between 0.24 and 0.6 VRES. Largest segments first, so that an on switch seldom sits above
+* a long segment that is in. The string alone at ss, 0 C, VRES 0.62 V changes by 350 / 280 ppm/V (low /
+* high range) at FT 25 and by 950 / 530 ppm/V at FT 0 from 1.62 to 1.98 V (docs/failures.md, line
+* sensitivity, high range)
 .subckt drato_res VDD VSS VRES RANGE FT5 FT4 FT3 FT2 FT1 FT0
 * gate drive: a high FT bit opens its switches and puts its segment in the string
 xi5 FT5 g5 VDD VSS drato_res_inv
@@ -31,9 +42,12 @@ xi2 FT2 g2 VDD VSS drato_res_inv
 xi1 FT1 g1 VDD VSS drato_res_inv
 xi0 FT0 g0 VDD VSS drato_res_inv
 
+* fixed upper part: 2.7 um short of R_min / 4.06, which centres the tap bench's ratio on 4.06
+xuf VRES uf VSS sky130_fd_pr__res_xhigh_po_0p35 l=899.03
+
 * upper parts of the FT segments: 32, 16, 8, 4, 2, 1 LSB / 4.06
-xu5 VRES u4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=505.03
-xsu5 VRES u4 g5 VSS drato_res_switch
+xu5 uf u4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=505.03
+xsu5 uf u4 g5 VSS drato_res_switch
 xu4 u4 u3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=252.53
 xsu4 u4 u3 g4 VSS drato_res_switch
 xu3 u3 u2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=126.28
@@ -42,17 +56,17 @@ xu2 u2 u1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=63.15
 xsu2 u2 u1 g2 VSS drato_res_switch
 xu1 u1 u0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=31.59
 xsu1 u1 u0 g1 VSS drato_res_switch
-xu0 u0 uf VSS sky130_fd_pr__res_xhigh_po_0p35 l=15.81
-xsu0 u0 uf g0 VSS drato_res_switch
+xu0 u0 tap VSS sky130_fd_pr__res_xhigh_po_0p35 l=15.81
+xsu0 u0 tap g0 VSS drato_res_switch
 
-* fixed upper part, R_min / 4.06 less the 38 kOhm (5.2 um) that takes back the range switch
-xuf uf tap VSS sky130_fd_pr__res_xhigh_po_0p35 l=896.33
+* fixed lower part, first of three units
+xlfa tap lf VSS sky130_fd_pr__res_xhigh_po_0p35 l=918.68
 
 * lower parts of the FT segments, three units each: (1 - 1/4.06) of the segment
-xl5a tap l5a VSS sky130_fd_pr__res_xhigh_po_0p35 l=515.13
+xl5a lf l5a VSS sky130_fd_pr__res_xhigh_po_0p35 l=515.13
 xl5b l5a l5b VSS sky130_fd_pr__res_xhigh_po_0p35 l=515.13
 xl5c l5b l4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=515.13
-xsl5 tap l4 g5 VSS drato_res_switch
+xsl5 lf l4 g5 VSS drato_res_switch
 xl4a l4 l4a VSS sky130_fd_pr__res_xhigh_po_0p35 l=257.58
 xl4b l4a l4b VSS sky130_fd_pr__res_xhigh_po_0p35 l=257.58
 xl4c l4b l3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=257.58
@@ -71,19 +85,20 @@ xl1c l1b l0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=32.22
 xsl1 l1 l0 g1 VSS drato_res_switch
 xl0a l0 l0a VSS sky130_fd_pr__res_xhigh_po_0p35 l=16.13
 xl0b l0a l0b VSS sky130_fd_pr__res_xhigh_po_0p35 l=16.13
-xl0c l0b lf VSS sky130_fd_pr__res_xhigh_po_0p35 l=16.13
-xsl0 l0 lf g0 VSS drato_res_switch
+xl0c l0b lb VSS sky130_fd_pr__res_xhigh_po_0p35 l=16.13
+xsl0 l0 lb g0 VSS drato_res_switch
 
-* fixed lower part, three units
-xlfa lf lfa VSS sky130_fd_pr__res_xhigh_po_0p35 l=919.58
-xlfb lfa lfb VSS sky130_fd_pr__res_xhigh_po_0p35 l=919.58
-xlfc lfb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=919.58
+* fixed lower part, last two units: they hold the lower switches' sources above VSS
+xlfb lb lfb VSS sky130_fd_pr__res_xhigh_po_0p35 l=918.68
+xlfc lfb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=918.68
 
-* range switch: RANGE high grounds the tap (128 kHz). Two long devices in series: off in the low range with
-* 0.75 VRES across, the stack leaks 0.03% of the branch current at ff, 70 C, VRES 0.15 V (benches/leak.sp);
-* on, their 20 kOhm is 0.15% of R/4
-xr1 tap RANGE rmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr2 rmid RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* range switch: RANGE high grounds the tap (128 kHz). Two short devices in series: the kit's L = 1 um
+* device leaks more than L = 0.15 um (1.24 against 0.45 pA at 0.42 um, ff, 70 C, 0.11 V), so short ones
+* cost no leakage and give a tenth of the resistance. On, 1.9 and 1.6 kOhm at 1.62 and 1.98 V (ss, 0 C);
+* off in the low range with 0.75 VRES across, the stack leaks 0.04% of the branch current at ff, 70 C,
+* VRES 0.15 V (benches/leak.sp)
+xr1 tap RANGE rmid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2 rmid RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 cw1 VRES VSS 5f

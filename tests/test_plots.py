@@ -36,7 +36,7 @@ def test_trim_points_are_read_in_order():
 
 
 def test_trim_and_supply_logs_missing_a_figure_fail(tmp_path):
-    print("checking that a log without a point, a bad pair and no pair fail")
+    print("checking that a log without a point or without the high range, a bad pair and no pair fail")
     with pytest.raises(ValueError):
         plots.trim_points(DRIFT_LOG.replace("f_35c_khz = 32.2\n", ""))
     log = tmp_path / "line.log"
@@ -45,4 +45,7 @@ def test_trim_and_supply_logs_missing_a_figure_fail(tmp_path):
     assert plots.main(["supply", str(tmp_path / "s.png"), str(log)]) == 1
     assert plots.main(["trim", str(tmp_path / "t.png")]) == 1
     log.write_text("f_162_khz = 32.0\nf_198_khz = 32.1\nline_ppm_v = 900\n")
+    assert plots.main(["supply", str(tmp_path / "s.png"), f"tt={log}"]) == 1
+    log.write_text("f_162_khz = 32.0\nf_198_khz = 32.1\nline_ppm_v = 900\n"
+                   "f_high_162_khz = 128.0\nf_high_198_khz = 128.1\nline_high_ppm_v = 2200\n")
     assert plots.main(["supply", str(tmp_path / "s.png"), f"tt={log}"]) == 0

@@ -5,7 +5,7 @@ drift and line benches' logs of a signoff run (one CORNER=LOG a corner).
     python3 tools/plots.py ring RUN_LOG OUT.png      F and charge per cycle over VRING at each temperature
     python3 tools/plots.py startup OSC_TXT OUT.png   period by period frequency from the supply ramp on
     python3 tools/plots.py trim OUT.png CORNER=DRIFT_LOG ...    F over temperature at the trimmed codes
-    python3 tools/plots.py supply OUT.png CORNER=LINE_LOG ...   F at 1.62 and 1.98 V, low range
+    python3 tools/plots.py supply OUT.png CORNER=LINE_LOG ...   F at 1.62 and 1.98 V, both ranges
 """
 import re
 import sys
@@ -109,16 +109,19 @@ def plot_trim(out, pairs):
 
 
 def plot_supply(out, pairs):
-    fig, ax = plt.subplots(figsize=(5, 3.2))
+    fig, (low_ax, high_ax) = plt.subplots(1, 2, figsize=(7, 3.2), sharey=True)
     for corner, text in corner_logs(pairs):
-        low, high = figure(text, "f_162_khz"), figure(text, "f_198_khz")
-        mean = (low + high) / 2
-        ax.plot([1.62, 1.98], [(low / mean - 1) * 1e6, (high / mean - 1) * 1e6], "o-",
-                label=f"{corner}: {mean:.2f} kHz, {figure(text, 'line_ppm_v'):.0f} ppm/V")
-    ax.set_xlabel("VDD (V)")
-    ax.set_ylabel("low-range F from its mean (ppm)")
-    ax.legend(fontsize=7)
-    ax.set_title("Supply, default codes, extracted core (line bench)", fontsize=9)
+        for ax, prefix, line in ((low_ax, "f", "line_ppm_v"), (high_ax, "f_high", "line_high_ppm_v")):
+            low, high = figure(text, f"{prefix}_162_khz"), figure(text, f"{prefix}_198_khz")
+            mean = (low + high) / 2
+            ax.plot([1.62, 1.98], [(low / mean - 1) * 1e6, (high / mean - 1) * 1e6], "o-",
+                    label=f"{corner}: {mean:.2f} kHz, {figure(text, line):.0f} ppm/V")
+    for ax, name in ((low_ax, "low range"), (high_ax, "high range")):
+        ax.set_xlabel("VDD (V)")
+        ax.legend(fontsize=7)
+        ax.set_title(f"{name}, default codes", fontsize=9)
+    low_ax.set_ylabel("F from its mean (ppm)")
+    fig.suptitle("Supply, extracted core (line bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

@@ -26,8 +26,9 @@ Vos and cancels the resistor's coefficient, and the frequency code FT sets R.
 
 The code pins are static inputs. A higher FT puts more of the string in and lowers the frequency by about
 1.75% of R per LSB, over a span of 2.10 from FT 0 to FT 63. A higher TC raises Vos, which lowers the
-frequency by about one FT LSB per code and tilts its temperature slope. A change of RANGE or of a code
-settles within about 0.5 ms at tt, and the clock runs on through it.
+frequency by about one FT LSB per code and tilts its temperature slope. A code change, or RANGE from 0 to
+1, settles within about 0.5 ms at tt. RANGE from 1 to 0 takes longer, and its first low-range periods are
+longer than the final one. The clock runs on through both.
 
 ## Operating conditions
 
@@ -78,7 +79,11 @@ Each row names its view in its text. "Transistors" means the whole circuit in ng
 (mirror, OTA, TC array) as its extraction, each group's fingers merged, and the other blocks as schematic
 netlists with estimated wire loads. "Schematic" means a block bench on the schematic netlists. "Model"
 means `drato_model` on parameters from block runs at that corner. The drift row runs on the extracted core
-with the resistor's temperature coefficient restored.
+with the resistor's temperature coefficient restored. If you simulate Magic's flat extraction of the core
+(one device a finger, 1,522 of them) rather than the merged netlist, set gmin to 1e-15 S. At ngspice's
+default of 1e-12 S, gmin across every finger's junctions adds current on the OTA's inner nodes, which the
+first drawn core (1,974 fingers) read as 12 mV of extra offset at tt (180.7 against 168.9 mV, core offset
+bench).
 
 Drift after trim is not yet within the specification's 150 ppm/C, and it is listed as unmet in the
 project's pending list with its best figures. The high range needs no trim of its own: the string's tap is

@@ -884,3 +884,28 @@ them. Cause: a search that may end up to half an FT step (0.875%) from the targe
 model that reads 0.35 to 0.38% low at the code, can pass 1% on transistors; DR-11 gives the model 0.2% at the
 calibrated code. Open (pending `drato:spec:calibration_transistors`, attempt 1): the model's error at the
 code (pending `model-at-code`), or a finer FT step near the typical code.
+
+## Line sensitivity, high range: the string's switches followed the supply at ss, 0 C
+The line bench ran the low range only, so the high range was never measured. With the high range added
+(`benches/line.sp`), the string as it was read 8,836 ppm/V in the high range and 4,431 ppm/V in the low
+range at ss_cold, against at most 5,000 (`signoff sim` of a scratch copy, merged extraction of the drawn
+core). Cause: every trim switch sat at the top of its part of the string, the upper ones at VRES (0.62 V at
+ss, 0 C), with the body at VSS and the gate at VDD. At 1.62 V such a 0.42/0.15 um switch is barely on (28
+kOhm, 5 kOhm at 1.98 V), and the range stack of two 0.42/1 um devices lost 6.7 kOhm between 1.62 and 1.98
+V. In the high range the string is R/4.06, so the same kOhm weigh four times as much. The string alone at
+ss, 0 C with VRES at 0.62 V (a scratch deck, transient from rest) read 3,645 / 9,279 ppm/V (low / high
+range) at FT 25, and 14,632 / 47,902 ppm/V at FT 0, the code that ss_cold trims to.
+Attempts on the string alone, same deck:
+- upper FT segments moved below the fixed upper part, next to the tap, and two of the three fixed lower
+  units moved below the lower FT segments, switches unchanged: 1,283 / 1,771 ppm/V at FT 25, 3,365 / 2,931
+  at FT 0. The range stack alone still gave 848 ppm/V in the high range at FT 63;
+- the same with the range stack as two 1/0.15 um devices: 1,283 / 634 and 3,365 / 1,290 ppm/V. The kit's
+  L = 1 um device leaks more than the L = 0.15 um one (1.24 against 0.45 pA at 0.42 um, ff, 70 C, 0.11 V
+  across, gate at VSS), so the short stack costs no leakage;
+- both, with every trim switch 1/0.15 um: 349 / 279 and 950 / 533 ppm/V. Taken.
+Fix: that last string, with the fixed upper part 2.7 um longer and each fixed lower unit 0.9 um shorter, so
+that the tap bench's ratio is 4.0588 to 4.0621 over all codes at the three corners (it was 4.065 to 4.074
+before the lengths were moved). Each segment's total and the whole fixed part are unchanged, so FT's steps
+and the drift bench's R(FT) stay as they were. The worst off switch leaks 0.041% of the branch current at
+ff, 70 C (the range stack, low range, FT 63, VRES 0.15 V; the trim switches alone 0.018%), against 0.030%
+before. The whole circuit's figures are in the README's table.
