@@ -11,13 +11,14 @@
 * range ratio on 4 over the corners. Each segment's total, and so the low range and FT, is unchanged.
 
 * Trim switch: NMOS, gate high shorts the segment. Its on-resistance follows VDD - VT at its own level, so
-* every switch sits low in the string: at ss, 0 C, W = 1 um reads 2.5 and 1.2 kOhm at 1.62 and 1.98 V with
-* its source at 0.47 V, and 5.2 and 1.4 kOhm at 0.6 V. Off, an upper switch's source is 0.75 VRES or more
-* above VSS in the low range and a lower one's 0.24 VRES or more; in the high range the upper ones sit near
-* VSS, where the branch current is four times larger. The trim switches leak <= 0.02% of the branch current
-* (ff, 70 C, benches/leak.sp)
+* every switch sits low in the string: at ss, 0 C, three fingers of 0.42/0.15 um read 2.5 and 1.2 kOhm at
+* 1.62 and 1.98 V with the source at 0.47 V, and 5.8 and 1.5 kOhm at 0.6 V. Fingers of 0.42 um keep the
+* kit's model bin of the rest of the design: one 1 um device (its own bin) landed resumed drift runs on a
+* false state of the string (docs/failures.md). Off, an upper switch's source is 0.75 VRES or more above
+* VSS in the low range and a lower one's 0.24 VRES or more; in the high range the upper ones sit near VSS,
+* where the branch current is four times larger
 .subckt drato_res_switch a b gate vss
-xm a gate b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm a gate b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=3 ad=0.2436 as=0.2436 pd=1.58 ps=1.58
 .ends drato_res_switch
 
 * Gate inverter of one FT bit: long channels for low leakage, static otherwise
@@ -30,8 +31,8 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 * lower part, the FT segments' lower parts, two units of the fixed lower part. The upper switches sit at
 * 0.75 VRES or more only in the low range, where R is four times larger, and near VSS in the high range;
 * the lower ones between 0.24 and 0.6 VRES. Largest segments first, so that an on switch seldom sits above
-* a long segment that is in. The string alone at ss, 0 C, VRES 0.62 V changes by 350 / 280 ppm/V (low /
-* high range) at FT 25 and by 950 / 530 ppm/V at FT 0 from 1.62 to 1.98 V (docs/failures.md, line
+* a long segment that is in. The string alone at ss, 0 C, VRES 0.62 V changes by 350 / 250 ppm/V (low /
+* high range) at FT 25 and by 950 / 470 ppm/V at FT 0 from 1.62 to 1.98 V (docs/failures.md, line
 * sensitivity, high range)
 .subckt drato_res VDD VSS VRES RANGE FT5 FT4 FT3 FT2 FT1 FT0
 * gate drive: a high FT bit opens its switches and puts its segment in the string
@@ -92,13 +93,13 @@ xsl0 l0 lb g0 VSS drato_res_switch
 xlfb lb lfb VSS sky130_fd_pr__res_xhigh_po_0p35 l=918.68
 xlfc lfb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=918.68
 
-* range switch: RANGE high grounds the tap (128 kHz). Two short devices in series: the kit's L = 1 um
-* device leaks more than L = 0.15 um (1.24 against 0.45 pA at 0.42 um, ff, 70 C, 0.11 V), so short ones
-* cost no leakage and give a tenth of the resistance. On, 1.9 and 1.6 kOhm at 1.62 and 1.98 V (ss, 0 C);
-* off in the low range with 0.75 VRES across, the stack leaks 0.04% of the branch current at ff, 70 C,
-* VRES 0.15 V (benches/leak.sp)
-xr1 tap RANGE rmid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2 rmid RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* range switch: RANGE high grounds the tap (128 kHz). Two short devices in series, three 0.42 um fingers
+* each: the kit's L = 1 um device leaks more than L = 0.15 um (1.24 against 0.45 pA at 0.42 um, ff, 70 C,
+* 0.11 V), so short ones cost no leakage and give a tenth of the resistance. On, 1.9 and 1.6 kOhm at 1.62
+* and 1.98 V (ss, 0 C). Off in the low range with 0.75 VRES across, the worst off switch of the string
+* leaks 0.018% of the branch current at ff, 70 C, VRES 0.15 V (benches/leak.sp)
+xr1 tap RANGE rmid VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=3 ad=0.2436 as=0.2436 pd=1.58 ps=1.58
+xr2 rmid RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=3 ad=0.2436 as=0.2436 pd=1.58 ps=1.58
 
 * wire estimates
 cw1 VRES VSS 5f

@@ -128,6 +128,40 @@ def test_look_times():
     assert looks[-2] == pytest.approx(3.55) and looks[-1] == 3.6 and len(looks) == 59
     assert drift.look_times(1.4, 4.6)[0] == pytest.approx(2.0)
     assert drift.look_times(3.5, 3.6) == [3.6]
+    shifted = drift.look_times(0.1, 3.6, shift_ms=0.025)
+    assert shifted[0] == pytest.approx(0.725) and shifted[1] == pytest.approx(0.775) and shifted[-1] == 3.6
+
+
+def test_largest_node_voltage(tmp_path):
+    print("checking the node-voltage check on a state file, and that a garbled one fails")
+    state = tmp_path / "check.ic"
+    state.write_text(".ic v(xbench.xdut.vring) = 0.852232\n.ic v(xbench.xdut.xres.l4a) = -2.47e+07\n.ic v(a) = 1.98\n")
+    assert drift.largest_node_v(state) == pytest.approx(2.47e7)
+    state.write_text(".ic v(a) = 1.98\n.ic v(b) = -0.3\n")
+    assert drift.largest_node_v(state) == pytest.approx(1.98)
+    state.write_text("* nothing\n")
+    with pytest.raises(drift.RunError):
+        drift.largest_node_v(state)
+    state.write_text(".ic v(a) = nonsense\n")
+    with pytest.raises(drift.RunError):
+        drift.largest_node_v(state)
+
+
+def test_a_false_state_starts_the_point_again(tmp_path, monkeypatch, capsys):
+    print("checking that a run on a false state is started again with shifted looks, and gives the same code")
+    status = fake_run(tmp_path, monkeypatch, best=12.3, slope=40.0, curv=-0.05, mode="false_once")
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert "false state at TC 10, FT 25, 27 C: a node at 9.7e+09 V by 2 ms" in out
+    assert "starting again with its looks shifted" in out
+    assert figures(out)["tc_code"] == 12
+
+
+def test_a_false_state_at_every_start_fails(tmp_path, monkeypatch, capsys):
+    assert fake_run(tmp_path, monkeypatch, best=12.0, slope=40.0, curv=0.0, mode="false_always") == 1
+    captured = capsys.readouterr()
+    assert "no start left" in captured.out
+    assert "landed on a false state" in captured.err
 
 
 def test_a_point_resumes_from_the_nearest_temperature_then_code(tmp_path):

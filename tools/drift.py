@@ -54,6 +54,13 @@ RAMP_LIMIT_MS, RESUME_LIMIT_MS = 4.6, 3.6
 RAMP_SKIP_MS, RESUME_SKIP_MS = 1.4, 0.1
 # the clock is judged every LOOK_MS of simulated time (1.6 periods), from the skip and 20 periods on
 LOOK_MS, FIRST_LOOK_MS = 0.05, 0.6
+# A resume of ngspice's interactive run can land the string on a false state of the kit's res_xhigh_po,
+# whose body turns negative at hundreds of volts: nodes at kV, the ring at several times its frequency
+# (ff, 0 C, commit 53a94a4). No node of the circuit can lie this far beyond its supply, so every look
+# checks all node voltages, and a run that crosses FALSE_STATE_V starts again from its start state with
+# its looks shifted by LOOK_SHIFTS_MS, which moves the halts where the run resumes
+FALSE_STATE_V = 5.0
+LOOK_SHIFTS_MS = (0.0, 0.025, 0.0125)
 POLL_S = 0.05   # how often the bench looks for ngspice's marker file
 
 RAMP = "vdd vdd 0 pwl(0 0 10u {vdd})\nvload vddl 0 pwl(0 0 10u {vdd})"
@@ -121,11 +128,11 @@ def deck_text(tc, ft, temp, stop_ms, env, state=None, high=False):
     return text
 
 
-def look_times(skip_ms, limit_ms, scale=1):
-    """Simulated times (ms) at which the clock is judged: from the skip and 20 periods on, every LOOK_MS,
-    and the limit last; the high range's periods are a quarter as long (scale 4)."""
+def look_times(skip_ms, limit_ms, scale=1, shift_ms=0.0):
+    """Simulated times (ms) at which the clock is judged: from the skip and 20 periods on (plus shift_ms),
+    every LOOK_MS, and the limit last; the high range's periods are a quarter as long (scale 4)."""
     looks, k = [], 0
-    while (t := round(skip_ms + (FIRST_LOOK_MS + k * LOOK_MS) / scale, 6)) < limit_ms:
+    while (t := round(skip_ms + (FIRST_LOOK_MS + shift_ms + k * LOOK_MS) / scale, 6)) < limit_ms:
         looks.append(t)
         k += 1
     return looks + [limit_ms]
@@ -181,28 +188,56 @@ class Ngspice:
         self.log.close()
 
 
+class FalseState(RuntimeError):
+    pass
+
+
+def largest_node_v(path):
+    """The largest |V| of a wrnodev file's node voltages; RunError if it holds none."""
+    values = re.findall(r"^\.ic\s+v\([^)]*\)\s*=\s*(\S+)", path.read_text(), re.M)
+    if not values:
+        raise RunError(f"no node voltage in {path}")
+    try:
+        return max(abs(float(v)) for v in values)
+    except ValueError as error:
+        raise RunError(f"an unreadable node voltage in {path}: {error}") from None
+
+
 def simulate(folder, tc, ft, temp, env, state=None, high=False):
     """A settled point, resumed from state (a nodes.ic) or from a supply ramp: the run halts at every
-    look, the clock so far is judged, and the run ends at the first look where it has settled."""
+    look, the clock so far is judged, and the run ends at the first look where it has settled. A run
+    that lands on a false state starts again with its looks shifted (FALSE_STATE_V)."""
+    for n, shift in enumerate(LOOK_SHIFTS_MS):
+        try:
+            return simulate_once(folder, tc, ft, temp, env, state, high, shift)
+        except FalseState as error:
+            again = n + 1 < len(LOOK_SHIFTS_MS)
+            print(f"{error}; " + ("starting again with its looks shifted" if again else "no start left"), flush=True)
+    raise RunError(f"every start of TC {tc}, FT {ft}, {temp:g} C landed on a false state")
+
+
+def simulate_once(folder, tc, ft, temp, env, state, high, shift_ms):
     name = f"tc{tc:02d}_ft{ft:02d}_t{temp:g}" + ("_high" if high else "")
     where = f"TC {tc}, FT {ft}, {temp:g} C" + (", high range" if high else "")
     limit, skip = (RESUME_LIMIT_MS, RESUME_SKIP_MS) if state else (RAMP_LIMIT_MS, RAMP_SKIP_MS)
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "deck.sp").write_text(deck_text(tc, ft, temp, limit, env, state, high))
-    for old in ("clk.txt", "nodes.ic", "look.txt"):
+    for old in ("clk.txt", "nodes.ic", "look.txt", "check.ic"):
         (run / old).unlink(missing_ok=True)
     spice = Ngspice(run, where)
     try:
-        for i, look in enumerate(look_times(skip, limit, 4 if high else 1)):
+        for i, look in enumerate(look_times(skip, limit, 4 if high else 1, shift_ms)):
             halt = [f"stop when time gt {look * 1e-3:.9e}"] if look < limit else []
-            spice.send("delete all", *halt, "resume" if i else "run", "wrdata clk.txt v(clk)")
+            spice.send("delete all", *halt, "resume" if i else "run", "wrdata clk.txt v(clk)", "wrnodev check.ic")
             try:
                 t, (clk,) = read_wrdata(run / "clk.txt", 1)
             except WaveError as error:
                 spice.fail(str(error))
             if t[-1] < look * 1e-3 * (1 - 1e-6):
                 spice.fail(f"the run stopped at {t[-1] * 1e3:.4g} ms, short of {look:g} ms")
+            if (largest := largest_node_v(run / "check.ic")) > FALSE_STATE_V:
+                raise FalseState(f"false state at {where}: a node at {largest:.3g} V by {look:g} ms")
             rises = rising_crossings(t, clk, 0.9)
             try:
                 # ten periods low, twenty high (a 2 ms high-range run from a ramp costs minutes, so

@@ -9,7 +9,9 @@ with R(FT) of the string's netlist, BEST moved by BEST_FT codes an FT code from 
 with FT, as in the circuit), and a settling error of SETTLE_PPM that decays with a 0.15 ms time
 constant from the start of every run. MODE=wander makes F rise by 30 ppm a period, so that no two
 10-period windows agree within 100 ppm; MODE=crash exits at the first run; MODE=short stops the run at
-half its first halt with ngspice's time-step error, MODE=halfway there without a word.
+half its first halt with ngspice's time-step error, MODE=halfway there without a word. MODE=false_once
+writes a node at 1e9 V (the kit resistor's false state) in the first run of each point's folder, and
+MODE=false_always in every run.
 """
 import math
 import os
@@ -66,7 +68,12 @@ for line in sys.stdin:
         kept = [(t, v) for t, v in rows if t < now] + [(now, [v for t, v in rows if t < now][-1])]
         Path(words[1]).write_text("".join(f"{t:.12e} {v:g}\n" for t, v in kept))
     elif words[0] == "wrnodev":
-        Path(words[1]).write_text(".ic v(xbench.xdut.vring)=0.5\n")
+        marker = Path("fake_false_state_seen")
+        false = mode == "false_always" or (mode == "false_once" and not marker.exists())
+        Path(words[1]).write_text(".ic v(xbench.xdut.vring)=0.5\n"
+                                  + (".ic v(xbench.xdut.xres.l4a) = -9.7e+09\n" if false and now > 0 else ""))
+        if false and words[1] == "check.ic":
+            marker.write_text("1\n")
     elif words[0] == "echo" and ">" in words:
         Path(words[-1]).write_text(" ".join(words[1:words.index(">")]) + "\n")
     elif words[0] == "quit":

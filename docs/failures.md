@@ -902,10 +902,29 @@ Attempts on the string alone, same deck:
 - the same with the range stack as two 1/0.15 um devices: 1,283 / 634 and 3,365 / 1,290 ppm/V. The kit's
   L = 1 um device leaks more than the L = 0.15 um one (1.24 against 0.45 pA at 0.42 um, ff, 70 C, 0.11 V
   across, gate at VSS), so the short stack costs no leakage;
-- both, with every trim switch 1/0.15 um: 349 / 279 and 950 / 533 ppm/V. Taken.
-Fix: that last string, with the fixed upper part 2.7 um longer and each fixed lower unit 0.9 um shorter, so
+- both, with every trim switch 1/0.15 um: 349 / 279 and 950 / 533 ppm/V. Taken first; see the false
+  state below.
+Fix: the string of the last attempt with every switch drawn as three fingers of 0.42/0.15 um (349 / 253
+and 950 / 473 ppm/V), with the fixed upper part 2.7 um longer and each fixed lower unit 0.9 um shorter, so
 that the tap bench's ratio is 4.0588 to 4.0621 over all codes at the three corners (it was 4.065 to 4.074
 before the lengths were moved). Each segment's total and the whole fixed part are unchanged, so FT's steps
-and the drift bench's R(FT) stay as they were. The worst off switch leaks 0.041% of the branch current at
-ff, 70 C (the range stack, low range, FT 63, VRES 0.15 V; the trim switches alone 0.018%), against 0.030%
-before. The whole circuit's figures are in the README's table.
+and the drift bench's R(FT) stay as they were. The worst off switch leaks 0.018% of the branch current at
+ff, 70 C (low range, FT 63, VRES 0.15 V), against 0.030% before. The whole circuit's figures are in the
+README's table.
+
+## Drift bench: resumed runs landed the string on a false state with 1 um switches
+The clean-clone `.ci/run` of commit 53a94a4 (trim switches and range stack as single 1/0.15 um devices)
+measured no drift at ff_hot: the bench had not finished after 60 minutes. Two of its points, TC 8, FT 50
+at 0 C and TC 23, FT 50 at 27 C, each resumed from the 27 C state at FT 25, ran at 250 and 213 kHz, and
+their end states held string nodes at 1e9 V; the points after them resumed from those states. The kit's
+res_xhigh_po body is 1.12 - 0.12 sqrt(1 + (1.3 V Efac)^2) times its nominal value, negative beyond a few
+hundred volts on a short unit, so a loop of units and an on switch has a false solution at kV. Replayed
+by hand (`ngspice -i` with the bench's own commands, scratch), the same point kept its string within the
+supply through 2.1 ms in one uninterrupted run, and jumped within one 4 ns time step after the second or
+third resume (0.75 or 0.8 ms). With the same start, the same halts and everything else equal, the string as it was before, the new
+string with 0.42 um switches, with 0.84 um switches and with three fingers of 0.42 um (each finger in the
+kit's 0.42 um model bin) all ran on at 33.8 kHz through 1.2 ms; only the 1 um devices, which fall in a model bin of
+their own, jumped. Fix: the switches are drawn as three 0.42 um fingers. The drift bench also checks every
+node voltage at every look (`wrnodev`); a run with a node beyond 5 V starts again from its start state
+with its halts shifted by 0.025 ms, then 0.0125 ms, and fails after the third start, so a false state is
+never taken as a point (`tools/drift.py`, FALSE_STATE_V).
