@@ -882,8 +882,9 @@ netlist with the schematic's unit instances moves the model's parameters by a fe
 the nearest code on the model changed. At FT 26 the transistors run at 32.323 kHz, the model 0.35% under
 them. Cause: a search that may end up to half an FT step (0.875%) from the target on the model, beside a
 model that reads 0.35 to 0.38% low at the code, can pass 1% on transistors; DR-11 gives the model 0.2% at the
-calibrated code. Open (pending `drato:spec:calibration_transistors`, attempt 1): the model's error at the
-code (pending `model-at-code`), or a finer FT step near the typical code.
+calibrated code. Result: in the clean-clone `.ci/run` of commit 7802a5b, with the string's switches moved,
+the search ended at TC 17, FT 27 (31.806 kHz on the model) and those codes give 31.928 kHz on transistors,
+0.22%: the row is met. The model's error at the code, -0.38%, stays open (pending `model-at-code`).
 
 ## Line sensitivity, high range: the string's switches followed the supply at ss, 0 C
 The line bench ran the low range only, so the high range was never measured. With the high range added

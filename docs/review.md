@@ -2,7 +2,7 @@
 
 Each finding of the design review of the plan (DR-1 to DR-13), of its second reading (S-1, S-2), of the
 first cut as built (R-1 to R-9), of the revised plan (P-1 to P-5), of the corners work as built (C-1 to
-C-6) and of revision 3 (T-1 to T-5), the test or run that answers it,
+C-7) and of revision 3 (T-1 to T-5), the test or run that answers it,
 its figure and its state. The failing cases themselves are recorded in
 `docs/design_review.rst`. Figures come from the schematic netlists at tt, 27 C, 1.8 V, default codes, unless
 a line says otherwise, and name the command that made them.
@@ -13,13 +13,13 @@ a line says otherwise, and name the command that made them.
 | DR-2 ratio with temperature | range_ratio row at every corner; tap_ratio row | range ratio 3.972 at tt, 3.959 at ss_cold (3.978 at 27 C), 4.008 at ff_hot (3.963 at 27 C), with the string's tap at R/4.06 (clean-clone `.ci/run` of commit 83651fd, osc bench, merged extraction of the drawn core); string ratio 4.051 to 4.060 over all 64 FT codes at the three corners (tap_ratio row, same run). Earlier: 4.061, 4.015, 4.365 (first cut) | met at the three corners; the ratio at 0 and 70 C at tt alone is not run |
 | DR-3 reach of the one-sided array | drift row (chosen code, fails at code 0 or 31); trim_coverage row | 50 mismatch samples at tt: Vos at code 10 from 80.8 to 88.9 mV, worst margin 8.47 codes (clean-clone `signoff run`, offset bench); drift probes: code near 12 at tt, above 31 at ss_cold, 0 at ff_hot | trim coverage met; the reach across corners is not (`docs/failures.md`, drift attempt 2) |
 | DR-4 FT reach | function_corners row; FT step at each corner's code | FT LSB 1.75% of R at FT = 0, span R(63)/R(0) = 2.10 (string netlist; `tests/test_drift.py`); the drift bench trims every corner within 0.22% of 32 kHz: FT 27 at tt, FT 2 at ss_cold, FT 62 at ff_hot (clean-clone `.ci/run` of commit 83651fd); the first string (LSB 1.5%, span 1.94) railed at FT 63 at ff_hot, 3.7% high ; the controller's search on the model ends within 0.60% at the three corners, at FT 27, 2 and 59 (calibration row, `signoff sim signoff/drato.toml cal --corner X`, commit 413a1be) | met for the three corners in the drift and calibration benches |
-| DR-5 body effect on Vos | line_sensitivity row | 979, 4306 and 670 ppm/V at tt, ss_cold and ff_hot (clean-clone `.ci/run` of commit 83651fd, line bench, merged extraction) | met |
+| DR-5 body effect on Vos | line_sensitivity and line_sensitivity_high rows | low / high range 399 / 412, 633 / 402 and 442 / 530 ppm/V at tt, ss_cold and ff_hot (clean-clone `.ci/run` of commit 7802a5b, line bench, merged extraction) | met |
 | DR-6 level-shifter charge and current | `make lsbench`; power row prints the level shifter apart | VRING charge 1.7953 fF at 1.62 V and 1.7957 fF at 1.98 V (0.0003 fF of change); level shifter 18.2 nW of 168.9 nW in the high range (`signoff sim ... power --corner tt`) | met at tt |
 | DR-7 start-up on a RANGE switch | `make loopopen` (loop broken at PG); osc bench settling after each RANGE edge | settling 0.36 ms up, 0.52 ms down (`signoff sim ... osc --corner tt`) | the start cell does not fire on a RANGE switch; the open-loop run (`make loopopen`, tt) finds the restoring crossing in each range and a second one at a few pA, the zero-current state that the precharge leaves (`docs/failures.md`) |
-| DR-8 off-switch leakage | leak_off row (`benches/leak.sp`: every FT code, both ranges, VRES 0.15-0.45 V) | worst off switch 0.0285 % of the branch current at ff_hot (range stack, low range, FT 63, VRES 0.15 V), 0.0105 % at tt, 0.0121 % at ss_cold; all leakage added, an upper bound on R's shortening, 0.153 % at ff_hot, about half of it the simulator's gmin (`signoff sim signoff/drato.toml leak --corner X`, schematic, commit 90487a3) | met |
+| DR-8 off-switch leakage | leak_off row (`benches/leak.sp`: every FT code, both ranges, VRES 0.15-0.45 V) | worst off switch 0.0179 % of the branch current at ff_hot (low range, FT 63, VRES 0.15 V) (clean-clone `.ci/run` of commit 7802a5b, schematic); 0.0285 % with the string before its switches moved low (commit 90487a3) | met |
 | DR-9 calibration sequences | logic_bench row (`rtl/tb_drato_cal.sv` around the model at tt: settle interval after reset and after every code change, first edge discarded with clocks of known period, measure mode, nearest code for four targets that end the SAR on odd and even codes, unreachable targets on both sides with err_range, CLK stopped and reference stopped with err_timeout, a new start clearing both flags); logic_reset row (`rtl/tb_drato_cal_reset.sv`: every output known after reset); the model carries the loop's settling (`benches/settle.sp`'s time constant) | 0 failed checks and 0 unknown outputs (`signoff sim signoff/drato.toml rtl`); the planted fault `tests/faults/rtl_opening_edge_counted.patch` (the opening edge counted) gives 181 failed checks | met |
 | DR-10 ring operating point derived | `make ring` | 32.4 kHz at tt with R = 49.7 MOhm at FT 25, derived from the ring's charge per cycle 0.52 pF at 0.5 V | answered |
-| DR-11 calibration on transistors | calibration_transistors row, with the model's error at that code printed beside it (`tools/cal.py`) | clean-clone `.ci/run` of commit 1f36924: the search ends at TC 17, FT 26, 32.209 kHz on the model and 32.323 kHz on transistors (1.01% from 32 kHz), the model 0.35% under the circuit at that code; the run of commit 8b2172a ended at TC 17, FT 27: 31.808 kHz on the model, 31.931 kHz on transistors (0.217%), the model -0.38% at the code. The model at the default codes (commit 1f36924): -0.33% / +0.16% (low / high range) at tt, +0.08% / +0.76% at ss_cold, -0.58% / -0.40% at ff_hot | open: the row misses by 0.01 point (pending `drato:spec:calibration_transistors`), and the model's error at the code is over the 0.2% budget (pending `model-at-code`) |
+| DR-11 calibration on transistors | calibration_transistors row, with the model's error at that code printed beside it (`tools/cal.py`) | clean-clone `.ci/run` of commit 7802a5b: the search ends at TC 17, FT 27, 31.806 kHz on the model and 31.928 kHz on transistors (0.22% from 32 kHz), the model 0.38% under the circuit at that code; the run of commit 1f36924 ended at TC 17, FT 26 with 1.01% on transistors. The model at the default codes (commit 7802a5b): -0.34% / +0.13% (low / high range) at tt, -0.04% / +0.51% at ss_cold, -0.59% / -0.41% at ff_hot | row met; the model's error at the code is over the 0.2% budget (pending `model-at-code`) |
 | DR-12 CI time | CI log prints each configuration's time | whole-circuit transients cost 2 to 4 CPU minutes a simulated ms in the low range and about four times that in the high range; a clean-clone run with the longer timelines of an earlier commit had not finished after 60 minutes, so the timelines were shortened; clean-clone `.ci/run` of commit 26e15ff: 47 minutes (see R-8); with the model and calibration benches: 95 minutes (commit 8b2172a, shared machine), 65 minutes for signoff/drato.toml (commit 1f36924, see C-5) | open: over the 60-minute bound (pending `ci-time`) |
 | DR-13 resistor coefficient | `tests/test_xhigh_tc.py` | R at 0, 27, 70 C at typical, high and low passives within 0.1% of the kit's tc1, tc2; a mismatch sample differs by -0.58% | met |
 | S-1 trim order | drift row (`tools/drift.py`: FT, TC, FT, then TC and its neighbour at the final FT), calibration row (`rtl/tb_drato_trim.sv`: FT, TC from D = F(0) - F(70) at TC 8 and 23, the interpolated code and its neighbour, FT, TC and its neighbours at the final FT, FT once more if the code moved) | clean-clone `.ci/run` of commit 1f36924: calibration on the model TC 17, FT 26 at tt (0.65% from 32 kHz), TC 31, FT 2 at ss_cold (0.17%), TC 4, FT 58 at ff_hot (0.14%); drift bench TC 18, FT 26 at tt (moved from 17 at the final FT), TC 31, FT 2 at ss_cold, TC 3, FT 62 at ff_hot (moved from 4) | built in both benches |
@@ -44,6 +44,7 @@ a line says otherwise, and name the command that made them.
 | C-4 power margin | power row; the power bench prints the split by block | 315.47 nW at tt: the mirror's string branch 87.5 nW, its ring branch 87.4 nW, the rest of the core's supply (the OTA's tail and diode branch, the level shifter's VRING load) 109.0 nW, the level shifter's supply 29.6 nW, the start-up 2.0 nW, the other blocks' supply pins under 0.03 nW (`signoff sim signoff/drato.toml power --corner tt`, merged extraction) | row met; the 288 nW aim is not |
 | C-5 CI time | CI log prints each configuration's time | clean-clone `.ci/run` of commit 8b2172a: 5721 s (95 minutes) with scratch runs beside it; of commit 1f36924 on an otherwise idle machine: 3560 s of rows and 365 s of planted faults for signoff/drato.toml, with block runs reused between the model and calibration benches (33 reuses), the startup row's osc runs without the high range and three drift workers a corner; signoff/drato_core.toml 221 s run apart on the same commit (docs/failures.md, CI time) | open (pending `ci-time`): over 60 and 45 minutes |
 | C-6 schematic and extraction disagree by 9.7% | osc bench and offset bench on both views | the gap came from ngspice's mode, not the view: the review's deck ran without the kit's `ngbehavior=hsa`, and ngspice then binned each multi-finger group by its total width (schematic core outside the mode: 35.994 kHz, 3.8964; in the mode: 32.819 kHz, 3.9725; merged extraction: 32.821 kHz, 3.9724, osc bench at tt); `benches/drive.inc` now stops a run outside the mode by name. A second gap off tt came from the merge, which fused unit instances (the load mirror's three w = 1 outputs into one w = 3): the offset at ss_cold 163.01 mV merged against 160.86 schematic, at fs 27 C 171.62 against 167.76; with `tools/merge_fingers.py --schematic` they read 160.86 and 167.76, and the whole circuit at fs, 27 C 32.487 kHz against the schematic's 32.486 kHz (scratch `signoff sim` runs, offset and osc benches); 0.57 mV remains at ff_hot (188.51 against 189.08 mV), not isolated | answered; the rows are judged on the merged extraction (README) |
+| C-7 high-range line at ss, 0 C | line_sensitivity_high row | 8,836 ppm/V with switches at the string's top (scratch); 402 ppm/V with them low, three 0.42 um fingers (clean-clone `.ci/run`, commit 7802a5b) | met |
 | T-1 needed Vos | `tools/eq7.py` prints `needed_vos_mv` and `needed_code` at each corner | PTAT offset that balances F(0) and F(70): 158.6 mV at tt (code 12.6), 211.7 mV at ss_cold (code 25.9), 110.0 mV at ff_hot (code 1.5, outside codes 3-28) (`tools/eq7.py --ring` on the model bench's ring block runs at 0, 27 and 70 C, `--offset` on its offset block runs at the same temperatures, `--r-mohm 38.8 --trim-khz 32`, the corner's sheet resistance, `--measured-ppm` the drift row; block logs of the clean-clone `.ci/run` of commit 8b2172a, merged extraction of the core) | open: ff_hot outside codes 3-28 |
 | T-2 the targets add up | `tools/eq7.py` prints `split_ring_ppm_c`, `split_bend_ppm_c`, `split_step_ppm_c`, `split_extraction_ppm_c`, and the ring's beta, VRING bow, Ceq slope and bow and Ceq VRING (`tests/test_eq7.py` on known rings and offsets) | split of the measured drift (ring with a PTAT offset + the offset's own law + the whole code + the whole circuit): tt 170.2 + 40.9 + 0.9 + 26.8 = 238.7 ppm/C; ss_cold 199.5 + 58.3 + 9.9 + 8.5 = 276.3; ff_hot 239.2 + 32.6 + 17.0 + 23.4 = 312.2 (budget 100 + 9 + 12 + 17 + 12). Ring: beta 3.37e-3, 2.77e-3, 3.79e-3/K; VRING bow 3.4, 2.2, 6.0 mV; Ceq slope 1.3e-4, 0.7e-4, 3.9e-4/K, bow 0.12, 0.07, 0.87%. Offset at the balancing code: bend -1.3, -2.0, -1.0 mV at 35 C (target 0.3 mV), TC step 3.5, 7.2, 4.7 mV (target 3 mV) (`tools/eq7.py --ring` on the model bench's ring block runs at 0, 27 and 70 C, `--offset` on its offset block runs at the same temperatures, `--r-mohm 38.8 --trim-khz 32`, the corner's sheet resistance, `--measured-ppm` the drift row; block logs of the clean-clone `.ci/run` of commit 8b2172a, merged extraction of the core) | open: the ring's share and the bend miss at every corner |
 | T-3 power follows Ceq VRING | ring bench; `tools/eq7.py` prints `ring_ceq_vring_pc` (low range, 35 C, at the balanced working point); power split (C-4) | ring attempt 2 in the circuit: Ceq VRING 0.377 pC (0.578 pF at 0.652 V, high range, tt); low range at 35 C 0.367, 0.483, 0.272 pC at tt, ss_cold, ff_hot (T-2's runs); ring attempt 4: 0.46 pC (high range, tt) | open: over 0.34 pC |
