@@ -21,7 +21,7 @@ xcodes vdd 0 tc4 tc3 tc2 tc1 tc0 ft5 ft4 ft3 ft2 ft1 ft0 drato_codes tc=0 ft={co
 vrange rangen 0 {vdd*(1-rng)}
 xrange rangen 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 xres vdd 0 vres range ft5 ft4 ft3 ft2 ft1 ft0 drato_res
-.nodeset v(xres.tap)={0.75*vr*(1-rng)} v(xres.lf)={0.3*vr*(1-rng)} v(xres.uf)={0.5*vr}
+.nodeset v(xres.tap)={0.75*vr*(1-rng)} v(xres.lf)={0.6*vr*(1-rng)} v(xres.lb)={0.4*vr*(1-rng)} v(xres.lfb)={0.2*vr*(1-rng)} v(xres.uf)={0.5*vr}
 
 .control
 set num_threads=1
@@ -52,7 +52,7 @@ foreach v 0.15 0.25 0.35 0.45
    * the string's nodes must lie between VSS and VRES
    let lo = 0
    let hi = 0
-   foreach n tap uf lf u0 u1 u2 u3 u4 l0 l1 l2 l3 l4 rmid
+   foreach n tap uf lf lb lfb u0 u1 u2 u3 u4 l0 l1 l2 l3 l4 rmid
     let vn = v(xres.{$n})
     if vn lt lo
      let lo = vn

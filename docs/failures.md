@@ -929,3 +929,9 @@ their own, jumped. Fix: the switches are drawn as three 0.42 um fingers. The dri
 node voltage at every look (`wrnodev`); a run with a node beyond 5 V starts again from its start state
 with its halts shifted by 0.025 ms, then 0.0125 ms, and fails after the third start, so a false state is
 never taken as a point (`tools/drift.py`, FALSE_STATE_V).
+The leak bench's operating points met the same state: at ss, 0 C four points of the high range (FT 7
+among them) solved to string nodes at kV, while its row, judged at ff, 70 C, had none (`signoff sim` of
+the leak bench at each corner, scratch). Its node-set hints still placed the string's nodes as they were
+before the order changed, and its check of the string's nodes left out the two new ones. Fix: hints for
+lf, lb and lfb at their new levels, and lb and lfb in the check (`benches/leak.sp`): no false state at tt,
+ss_cold or ff_hot, and at ff_hot the same figure as before (0.0179%).
