@@ -84,7 +84,12 @@ with the resistor's temperature coefficient restored. If you simulate Magic's fl
 (one device a finger, 1,522 of them) rather than the merged netlist, set gmin to 1e-15 S. At ngspice's
 default of 1e-12 S, gmin across every finger's junctions adds current on the OTA's inner nodes DL and O1,
 which the first drawn core (1,974 fingers) read as 12 mV of extra offset at tt (180.7 against 168.9 mV,
-core offset bench).
+core offset bench). ngspice can also land drato_res on a false solution of the kit's res_xhigh_po model,
+whose body resistance turns negative at a few hundred volts across a unit: string nodes sit at tens of
+volts or more, in a transient or in an operating point, and the clock runs wrong or stops. The project's
+benches of the whole oscillator run with a maximum time step of 0.2 us or less; a run in which a node of
+the string leaves the supply range is not valid, and is run again on a smaller step (an operating point,
+from a supply ramp or with node-set hints).
 
 Drift after trim is not yet within the specification's 150 ppm/C, and it is listed as unmet in the
 project's pending list with its best figures. The high range needs no trim of its own: the string's tap is

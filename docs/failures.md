@@ -86,7 +86,7 @@ VRES of -0.50 V and saved none of the error currents; it now starts from a suppl
 Vos is 4.5 mV higher in the high range at tt (6.5 mV at ss_cold, 1.5 mV at ff_hot), which moves the range
 ratio by about -1%. The plan assumed it equal (DR-2). At ff, 70 C the array's drain junctions leak about 50 pA,
 which lowers Vos by about 2.4 mV there only. A maximum step of 0.5 us settled one run at 24.7 kHz instead of
-29.1 kHz, so every bench keeps it at 0.2 us or less.
+29.1 kHz, so every bench of the whole oscillator keeps it at 0.2 us or less.
 
 ## Ring: short low-VT pull-ups leak
 In the redesigned ring a `pfet_01v8_lvt` of 0.42/0.35 um passes 1.3 nA at VSG = 0 at 27 C and 10 nA at
