@@ -119,7 +119,10 @@ fingers each, and the range stack is two short devices: both ranges read 399 to 
 (was 0.030%). Drift moved to 232.6, 273.6 and 263.5 ppm/C (was 232.6, 287.1 and 264.7), still missed.
 The calibration search at tt now ends at TC 17, FT 27, which gives 0.22% on transistors, so
 calibration_transistors is met; the model reads 0.38% under the circuit at that code (pending
-`model-at-code`). CI took 60 minutes for signoff/drato.toml (pending `ci-time`).
+`model-at-code`). CI took 60 minutes for signoff/drato.toml. The clean-clone `.ci/run` of commit 7e179e6, on a
+machine about half as fast (signoff/drato_core.toml 324 s against 141 s in the run of 56f99d2), took 7258 s in
+all: its drift bench hit its 60-minute limit at tt and ff_hot, and every row it measured read this table's
+figures (pending `ci-time`).
 
 ## Sign-off
 

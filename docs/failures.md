@@ -935,3 +935,16 @@ the leak bench at each corner, scratch). Its node-set hints still placed the str
 before the order changed, and its check of the string's nodes left out the two new ones. Fix: hints for
 lf, lb and lfb at their new levels, and lb and lfb in the check (`benches/leak.sp`): no false state at tt,
 ss_cold or ff_hot, and at ff_hot the same figure as before (0.0179%).
+
+## CI time: 121 minutes on a machine half as fast
+The clean-clone `.ci/run` of commit 7e179e6 (empty HOME, machine otherwise idle) exited 0 but took 7258 s,
+over 120 minutes: 6289 s of rows and 569 s of planted faults for signoff/drato.toml, 324 s for
+signoff/drato_core.toml. Cause: the machine, not the design. The same netlists and decks ran about half as
+fast as in the runs of commits 7802a5b and 56f99d2 (signoff/drato_core.toml 324 s against 141 s in the
+run of 56f99d2), and the drift bench, three ngspice
+processes a corner, hit its 60-minute limit at tt and ff_hot, so the drift row went unmeasured there;
+ss_cold read 273.649 ppm/C, and every other row read the same figures as the run of 7802a5b. The runs' wall
+times, summed over each bench's folders: osc 11430 s, drift 9678 s, line 7936 s, loop 4714 s, restart
+2692 s, model 2447 s, tol 2163 s, cal 2007 s, power 1157 s, mirror 707 s, offset 699 s, flow 357 s: about
+46,000 s on 8 cores, so the pool was full and an order of the benches alone would not bring it under
+60 minutes. Not mended: the work itself has to shrink by half (pending `ci-time`).
