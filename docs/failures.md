@@ -936,7 +936,7 @@ before the order changed, and its check of the string's nodes left out the two n
 lf, lb and lfb at their new levels, and lb and lfb in the check (`benches/leak.sp`): no false state at tt,
 ss_cold or ff_hot, and at ff_hot the same figure as before (0.0179%).
 
-## CI time: 121 minutes on a machine half as fast
+## CI time: 121 minutes on a slower machine
 The clean-clone `.ci/run` of commit 7e179e6 (empty HOME, machine otherwise idle) exited 0 but took 7258 s,
 over 120 minutes: 6289 s of rows and 569 s of planted faults for signoff/drato.toml, 324 s for
 signoff/drato_core.toml. Cause: the machine, not the design. The same netlists and decks ran about half as
@@ -944,7 +944,9 @@ fast as in the runs of commits 7802a5b and 56f99d2 (signoff/drato_core.toml 324 
 run of 56f99d2), and the drift bench, three ngspice
 processes a corner, hit its 60-minute limit at tt and ff_hot, so the drift row went unmeasured there;
 ss_cold read 273.649 ppm/C, and every other row read the same figures as the run of 7802a5b. The runs' wall
-times, summed over each bench's folders: osc 11430 s, drift 9678 s, line 7936 s, loop 4714 s, restart
+times, summed over each bench's folders (a drift corner's folder, with three processes in it, counts once): osc 11430 s, drift 9678 s, line 7936 s, loop 4714 s, restart
 2692 s, model 2447 s, tol 2163 s, cal 2007 s, power 1157 s, mirror 707 s, offset 699 s, flow 357 s: about
 46,000 s on 8 cores, so the pool was full and an order of the benches alone would not bring it under
-60 minutes. Not mended: the work itself has to shrink by half (pending `ci-time`).
+60 minutes. The next clean-clone run on the same machine (commit ebfdc6b, which changed documents and the pending list only)
+took 5380 s and measured drift at every corner (232.556, 273.649, 263.537 ppm/C), so the machine's speed
+also varies from run to run. Not mended: the work itself has to shrink by half (pending `ci-time`).
